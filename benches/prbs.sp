@@ -1,0 +1,24 @@
+* prbs: PRBS7 at 1.25 Gb/s through the tap at both weight signs
+.include $ROOT/cells/tap.spice
+.include $ROOT/benches/tap_dut.inc
+.include $ROOT/benches/prbs7_pwl.inc
+
+Vdd vdd 0 {vdd}
+
+* weights ramp from zero to +300 mV and -300 mV in the first 20 ns
+Vwpp wpp 0 pwl(0 0.6 20n 0.75)
+Vwpn wpn 0 pwl(0 0.6 20n 0.45)
+
+Xpos datap_src datan_src wpp wpn outp_pos outn_pos vdd 0 tap_dut
+Xneg datap_src datan_src wpn wpp outp_neg outn_neg vdd 0 tap_dut
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save outp_pos outn_pos outp_neg outn_neg
+tran 10p 703.2n 0 10p
+let vod_pos = v(outp_pos) - v(outn_pos)
+let vod_neg = v(outp_neg) - v(outn_neg)
+write prbs.raw vod_pos vod_neg
+.endc
+.end

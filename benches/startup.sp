@@ -1,0 +1,32 @@
+* startup: 1 us supply ramp
+.include $ROOT/cells/tap.spice
+
+* supply, reference current and weight ramp up together
+Vdd vdd 0 pwl(0 0 1u {vdd})
+Iref vdd iref pwl(0 0 1u 20u)
+Vwp wps 0 pwl(0 0 1u 0.75)
+Vwn wns 0 pwl(0 0 1u 0.45)
+Rwp wps wp 1k
+Rwn wns wn 1k
+
+* data held at zero through the driver impedance
+Rdp dinp 0 100
+Rdn dinn 0 100
+
+X1 dinp dinn wp wn iref outp outn vdd 0 tap
+Cloadp outp 0 200f
+Cloadn outn 0 200f
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save x1.vcm x1.nbias x1.xcore.g1 x1.xcore.g2 outp outn
+tran 2n 10u 0 2n uic
+let vcm = v(x1.vcm) + 0
+let nbias = v(x1.nbias) + 0
+let g1 = v(x1.xcore.g1) + 0
+let g2 = v(x1.xcore.g2) + 0
+let ocm = (v(outp) + v(outn))/2
+write startup.raw vcm nbias g1 g2 ocm
+.endc
+.end

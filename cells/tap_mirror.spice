@@ -1,0 +1,65 @@
+* Tap output mirror
+
+.subckt tap_mirror pp pn outp outn vdd vss
+
+* Diode device p, gate fed through the split resistor
+XMDP1 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 1 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP2 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 2 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP3 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 3 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP4 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 4 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP5 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 5 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP6 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 6 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP7 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 7 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDP8 pp diodep vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 8 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XRGP pp diodep vss rppd w=2u l=2u b=0 $ 290 ohm, 1.4/gm, flattest pp transfer, peaking under 0.5 dB
+
+* Output device p
+XMOP1 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 1 of 8, same as the diode units for a 1:1 ratio
+XMOP2 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 2 of 8, same as the diode units for a 1:1 ratio
+XMOP3 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 3 of 8, same as the diode units for a 1:1 ratio
+XMOP4 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 4 of 8, same as the diode units for a 1:1 ratio
+XMOP5 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 5 of 8, same as the diode units for a 1:1 ratio
+XMOP6 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 6 of 8, same as the diode units for a 1:1 ratio
+XMOP7 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 7 of 8, same as the diode units for a 1:1 ratio
+XMOP8 outp pp vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 8 of 8, same as the diode units for a 1:1 ratio
+
+* Load p, two strings of two units
+XRLP1 outp midp1 vss rppd w=4u l=7.3u b=0 $ 490 ohm in all, 0.35 V common mode at 0.71 mA
+XRLP2 midp1 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+XRLP3 outp midp2 vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+XRLP4 midp2 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+
+* Diode device n, gate fed through the split resistor
+XMDN1 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 1 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN2 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 2 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN3 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 3 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN4 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 4 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN5 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 5 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN6 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 6 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN7 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 7 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XMDN8 pn dioden vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 8 of 8, gm/ID 6.9 for headroom, 47 um2 for 0.35% pair sigma
+XRGN pn dioden vss rppd w=2u l=2u b=0 $ 290 ohm, 1.4/gm, flattest pp transfer, peaking under 0.5 dB
+
+* Output device n
+XMON1 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 1 of 8, same as the diode units for a 1:1 ratio
+XMON2 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 2 of 8, same as the diode units for a 1:1 ratio
+XMON3 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 3 of 8, same as the diode units for a 1:1 ratio
+XMON4 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 4 of 8, same as the diode units for a 1:1 ratio
+XMON5 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 5 of 8, same as the diode units for a 1:1 ratio
+XMON6 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 6 of 8, same as the diode units for a 1:1 ratio
+XMON7 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 7 of 8, same as the diode units for a 1:1 ratio
+XMON8 outn pn vdd vdd sg13_lv_pmos w=13u l=0.45u ng=4 $ unit 8 of 8, same as the diode units for a 1:1 ratio
+
+* Load n, two strings of two units
+XRLN1 outn midn1 vss rppd w=4u l=7.3u b=0 $ 490 ohm in all, 0.35 V common mode at 0.71 mA
+XRLN2 midn1 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+XRLN3 outn midn2 vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+XRLN4 midn2 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
+
+* Wire loads
+XCWPP pp vss cparasitic c=15f
+XCWPN pn vss cparasitic c=15f
+XCWOUTP outp vss cparasitic c=15f
+XCWOUTN outn vss cparasitic c=15f
+
+.ends tap_mirror
