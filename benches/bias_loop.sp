@@ -40,10 +40,10 @@ echo "ota_tail_v = $&ota_tail"
 save vcm vrg vtian#branch
 
 * voltage injection, then current injection
-ac dec 20 1k 10g
+ac dec 20 10 10g
 alter vtian acmag = 0
 alter itian acmag = 1
-ac dec 20 1k 10g
+ac dec 20 10 10g
 
 let tian_vdrv = ac1.v(vcm) + 0
 let tian_vload = ac1.v(vrg) + 0

@@ -96,6 +96,7 @@ class Table:
     def at(self, length, vgs, vds, vsb=0.0, finger=None, names=QUANTITIES):
         """Interpolate every quantity at one bias point."""
         gates = bracket(self.axes["vgs"], vgs, "vgs")
+        names = tuple(dict.fromkeys(names))
         result = {name: 0.0 for name in names}
         for index, weight in self.corners_of(finger, length, vsb, vds):
             for gate, gate_weight in gates:
@@ -103,6 +104,34 @@ class Table:
                     result[name] += weight * gate_weight * self.values[name][index + (gate,)]
         result.update(length=length, vgs=vgs, vds=vds, vsb=vsb, finger=finger)
         return result
+
+    def at_small_vds(self, length, vgs, vds, vsb=0.0, finger=None, names=QUANTITIES):
+        """Interpolate at one bias point, reaching below the first swept Vds for a device in triode.
+
+        Under the first swept Vds, ID, gm and gmb follow a quadratic through the origin fitted to
+        the first two swept points, gds is the slope of that ID, and every other figure is held at
+        the first swept point."""
+        first, second = (float(value) for value in self.axes["vds"][:2])
+        if vds >= first:
+            return self.at(length, vgs, vds, vsb, finger, names)
+        if vds <= 0:
+            raise OutsideTable(f"vds = {vds:.4g} is not a triode bias")
+        wanted = tuple(dict.fromkeys(names + ("id_w", "gm_w", "gmb_w", "cgg_w")))
+        low = self.at(length, vgs, first, vsb, finger, wanted)
+        high = self.at(length, vgs, second, vsb, finger, wanted)
+        result = dict(low)
+        slopes = {}
+        for name in ("id_w", "gm_w", "gmb_w"):
+            curvature = (high[name] / second - low[name] / first) / (second - first)
+            slope = low[name] / first - curvature * first
+            result[name] = slope * vds + curvature * vds ** 2
+            slopes[name] = slope + 2 * curvature * vds
+        result["gds_w"] = slopes["id_w"]
+        result["gm_id"] = result["gm_w"] / result["id_w"]
+        result["gm_gds"] = result["gm_w"] / result["gds_w"]
+        result["ft"] = result["gm_w"] / (2 * np.pi * result["cgg_w"])
+        result.update(vds=vds)
+        return {name: result[name] for name in names + ("length", "vgs", "vds", "vsb", "finger")}
 
     def at_gm_id(self, length, gm_id, vds, vsb=0.0, finger=None, names=QUANTITIES):
         """Interpolate at a gm/ID target on the strong-inversion side of the gm/ID peak."""
@@ -163,14 +192,15 @@ def lookup(device, corner, L, vds, gm_id, vsb=0.0, finger=None, library=DEFAULT)
     return library.table(device, corner).at_gm_id(L, gm_id, vds, vsb, finger)
 
 
-def bias(device, corner, L, vgs, vds, vsb=0.0, finger=None, library=DEFAULT):
+def bias(device, corner, L, vgs, vds, vsb=0.0, finger=None, library=DEFAULT, names=QUANTITIES):
     """Figures at a given Vgs and Vds."""
-    return library.table(device, corner).at(L, vgs, vds, vsb, finger)
+    return library.table(device, corner).at(L, vgs, vds, vsb, finger, names)
 
 
-def triode(device, corner, L, vgs, vds, vsb=0.0, finger=None, library=DEFAULT):
-    """Figures at a small Vds, with kp = Kt/(W/L) taken as (gm/W) L / Vds."""
-    point = library.table(device, corner).at(L, vgs, vds, vsb, finger)
+def triode(device, corner, L, vgs, vds, vsb=0.0, finger=None, library=DEFAULT, names=QUANTITIES):
+    """Figures at a small Vds, also under the first swept Vds, with kp = Kt/(W/L) taken as (gm/W) L / Vds."""
+    names = tuple(dict.fromkeys(names + ("gm_w",)))
+    point = library.table(device, corner).at_small_vds(L, vgs, vds, vsb, finger, names)
     point["kp"] = point["gm_w"] * L / vds
     return point
 

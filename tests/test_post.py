@@ -100,7 +100,8 @@ def test_feedthrough_bench(tmp_path):
                      {"frequency": frequency + 0j, "vod_zero": 0.03 * pole, "vod_pos": 0.8 * pole, "vod_neg": -0.6 * pole})
     done, figures = post("feedthrough", "--raw", path)
     assert done.returncode == 0, done.stderr
-    assert figures == {"feedthrough_db": pytest.approx(20 * np.log10(0.05), abs=0.001)}
+    assert figures == {"feedthrough_db": pytest.approx(20 * np.log10(0.05), abs=0.001),
+                       "weight_error_pct": pytest.approx(100 * 0.03 / 0.8, rel=1e-3)}
 
 
 def test_thd_bench():

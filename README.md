@@ -1,0 +1,153 @@
+# Tap-weight multiplier
+
+This IP is one signed tap-weight multiplier for the feed-forward equalizer of a 1.25 Gb/s
+multimode optical receiver on IHP SG13G2 (sg13_lv devices, 1.2 V, 1.08 to 1.32 V, 0 to 85 C). It
+multiplies AC-coupled differential data by a signed differential weight voltage, in all four
+quadrants, and delivers the product as a differential voltage on two rppd loads at a 0.35 V common
+mode.
+
+The core is the triode-stacked CMOS four-quadrant multiplier of Lin and Ismail ("A 1.8V High
+Dynamic-Range CMOS High-Speed Four Quadrant Multiplier", Section 2), carried from 2 to 3 V down to
+1.08 V. Two V-I converters each hold a pair of NMOS triode devices under NMOS cascodes. The data
+drives the triode gates, and the weight sets the triode drain-source voltage of each converter
+through a replica feedback attenuator, so the difference of the two converters' currents is
+proportional to data times weight.
+
+Every analog block is hand-written SPICE on the kit's devices. The layout, the behavioural model
+and the datasheet are not done yet (see Open items).
+
+## Block diagram
+
+```
+            tap_input                        tap_core                            tap_mirror
+ dinp --||--+-------- gp --> MT1a MT2a (triode, 4 units)  -- pp --> split-gate PMOS 1:1 --> outp --+-- 490 ohm rppd
+ dinn --||--|--+----- gn --> MT1b MT2b                    -- pn --> split-gate PMOS 1:1 --> outn --+-- 490 ohm rppd
+       1p   |  |             cascodes MC1* on g1, MC2* on g2 (4 units each)
+          200k 200k          weight pair + RS --> PMOS mirrors --> replica stacks --> g1, g2 (K = 4)
+            |  |
+            vcm <----------- tap_bias: replica triode stack + 5T OTA from iref --> vcm, nbias
+ wp, wn (0.6 V CM) --------> weight pair in tap_core
+```
+
+Converter 1 (MT1a, MT1b at Vx1) and converter 2 (MT2a, MT2b at Vx2) have crossed drains, so
+
+    I(pp) - I(pn) = Kt (v(gp) - v(gn)) (Vx1 - Vx2)
+
+and a positive weight (wp above wn) raises Vx1 and lowers Vx2.
+
+## Ports
+
+| Cell | Ports | Contents |
+|---|---|---|
+| tap (top) | dinp dinn wp wn iref outp outn vdd vss | wires the four leaf cells, ties vrg to vcm |
+| tap_input | dinp dinn vcm gp gn vss | two 1 pF cap_cmim, two 200 kohm rhigh to vcm |
+| tap_core | gp gn wp wn vcm nbias pp pn vdd vss | 16 triode units, 16 cascode units, weight pair, two replica stacks, g1/g2 decoupling |
+| tap_bias | iref vcm vrg nbias vdd vss | iref diode and nbias filter, replica triode stack, 5T OTA, vcm decoupling |
+| tap_mirror | pp pn outp outn vdd vss | two split-gate PMOS mirrors of 8 units a device, four rppd units a load |
+
+vrg is the replica gate of the bias loop. It is a port of its own so that a loop-gain probe can
+open the loop in a testbench. The top cell ties it to vcm.
+
+Every testbench drives dinp/dinn through 100 ohm per side with 30 ps edges, wp/wn through 1 kohm
+per side around 0.6 V (full weight is +/-300 mV differential), sources 20 uA into iref and loads
+each output with 200 fF for the other taps and the slicer.
+
+## Results
+
+All figures below come from `signoff run signoff/tap.toml` on the committed netlists: schematic
+simulations with the kit's junction areas and estimated wire loads, at the four corners of the
+specification. None is from an extracted layout or from the model yet, so the rows that the
+specification judges after extraction (gain, bandwidth, feedthrough) are met here on the
+schematic only.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.843 | 0.917 | 1.047 | 0.773 | schematic |
+| -3 dB bandwidth at full weight (MHz) | >= 600 | 928 | 774 | 864 | 1070 | schematic |
+| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.11 | 0.41 | 0.29 | 0.24 | schematic |
+| weight INL (% FS) | <= 3 | 0.78 | 1.54 | 1.56 | 0.18 | schematic |
+| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -216 | -204 | -206 | -217 | schematic, no mismatch |
+| feedthrough under mismatch, 3 sigma (% FS) | <= 5 | 4.1 / -4.7 | | | | schematic, 30 samples at tt |
+| output offset, 3 sigma (mV) | <= 15 | 5.9 / -6.7 | | | | schematic, 30 samples at tt |
+| power (mW) | <= 5 | 4.08 | | | | schematic |
+| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 248 | 260 | 304 | 227 | schematic |
+| bias loop phase margin (deg) | >= 60 | 88.4 | 88.8 | 88.1 | 88.2 | schematic |
+| start-up after the supply ramp (us) | <= 5 | 1.17 | 1.51 | 1.98 | 0.74 | schematic |
+| bandwidth, stretch (MHz) | >= 1000 | 928 | 774 | 864 | 1070 | schematic, missed |
+| output noise to 1 GHz, stretch (uVrms) | <= 500 | 414 | 440 | 413 | 395 | schematic, .noise estimate |
+| model bandwidth against transistors (%) | <= 10 | | | | | not built |
+
+The two mismatch rows give mean plus and minus 3 sigma. signoff judges the upper one against the
+limit; the lower one has the larger magnitude and still meets it. The feedthrough-under-mismatch
+row belongs to this project, not to the specification: a symmetric schematic has no feedthrough,
+so the zero-weight output is also judged with the kit's mismatch drawn on every device.
+
+The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.843 V/V at
+-300 mV weight to +0.843 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
+signs.
+
+## Running it
+
+You need the `signoff` command, which is the project's sign-off tool, ngspice 45, the ihp-sg13g2
+kit under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`. Only a last line of
+`SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends with `SIGNOFF OPEN`, because
+the items of `signoff/pending` are still open.
+
+Run the main job, the whole tap on PRBS7 at the typical corner, which prints the eye:
+
+    make prbs
+
+Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
+
+    make check
+
+Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner, `make sizing size`
+builds the gm/ID tables and prints the device sizes, and `make generated` rewrites the decks that
+scripts type out (`benches/inl.sp`, `benches/prbs7_pwl.inc`). `.ci/run` installs what it needs,
+checks that the generated decks are current, builds the tables and runs `make check`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/ | the four leaf cells and the top cell, hand-written SPICE |
+| benches/ | one ngspice deck a bench, the testbench harness `tap_dut.inc` and the deck generators |
+| measure/ | the measurement code that the benches run as post scripts |
+| sizing/ | the gm/ID sweep, the table lookup and the sizing script |
+| signoff/ | the configuration, the locked limits and the open items |
+| tests/ | pytest cases, their ngspice decks in tests/cases, and the planted fault in tests/faults |
+| doc/ | the design review and the design failures |
+
+## Measurements
+
+Every bench writes one ngspice raw file, and `python3 -m measure.post BENCH` turns it into
+figures, printed as `name = number`. signoff runs it as the bench's post script. It exits with
+status 1 and prints no figures when the raw file is missing, truncated or garbled, a vector is
+missing, or a figure cannot be found or is not finite. Raw files are read with spicelib's RawRead
+after a check of the data against the header's point and variable counts, because RawRead alone
+accepts an ASCII file cut inside its last number.
+
+| Figure | Definition |
+|---|---|
+| gain_vv, bw_mhz | smaller magnitude at 10 MHz and smaller -3 dB frequency of the two weight signs, interpolated in log frequency |
+| feedthrough_db | 20 log10 of the zero-weight output over the smaller full-weight output, at 300 MHz |
+| weight_error_pct | zero-weight output over the +300 mV output at 300 MHz, signed by its in-phase part |
+| thd_pct | harmonics 2 to 9 over the fundamental, 16 cycles from 40 ns, Akima resampling onto a uniform grid |
+| inl_pct | largest deviation of the signed gain from its least-squares line, over the larger end value of the line |
+| eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.5 us |
+| pm_deg | 180 deg plus the phase of the return ratio at unit magnitude, from a Tian probe between vcm and vrg |
+| settle_us | last time after the 1 us ramp at which a watched node leaves 1% of its final value |
+
+The noise row is integrated by ngspice's `.noise` from 10 kHz to 1 GHz; the kit's rppd and rhigh
+models were checked to give kT/C thermal noise in `.noise`.
+
+## Open items
+
+`signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
+At this commit those are the behavioural model and its agreement row, the layouts of tap_core and
+tap_mirror with their extraction and analog configuration, the project's own rule script, the
+layout and model faults, the runs at the crossings outside the locked corners, and the datasheet.
+
+The data common mode settles near 0.56 V at tt rather than the 0.75 V of the specification's
+description, because the kit's NMOS threshold at L = 0.34 um is 0.34 V. vcm is the triode
+threshold plus its overdrive, which the bias loop sets, and a higher vcm would cost gain.
