@@ -2,7 +2,7 @@
 .subckt tap_core gp gn wp wn vcm nbias pp pn vdd vss
 
 * Converter 1 triode devices, four units each
-XMT1a1 xa1 gp vss vss sg13_lv_nmos w=6.75u l=0.34u ng=1 $ Kt 28 mA/V2 per device at 2.3 um2 a unit, L for the 2 nm length draw
+XMT1a1 xa1 gp vss vss sg13_lv_nmos w=6.75u l=0.34u ng=1 $ Kt 30 mA/V2 per device at 2.3 um2 a unit, L for the 2 nm length draw
 XMT1a2 xa1 gp vss vss sg13_lv_nmos w=6.75u l=0.34u ng=1 $ unit 2 of 4
 XMT1a3 xa1 gp vss vss sg13_lv_nmos w=6.75u l=0.34u ng=1 $ unit 3 of 4
 XMT1a4 xa1 gp vss vss sg13_lv_nmos w=6.75u l=0.34u ng=1 $ unit 4 of 4
@@ -56,7 +56,7 @@ XMW2a d2 wn s2 vss sg13_lv_nmos w=40u l=1u ng=8 $ as MW1a
 XMW2b d2 wn s2 vss sg13_lv_nmos w=40u l=1u ng=8 $ unit 2 of 2
 
 * Degeneration
-XRS s1 s2 vss rppd w=1u l=14u b=0 $ 3.8 kohm, dI/I0 near 0.6 at full weight
+XRS s1 s2 vss rppd w=1u l=14u b=0 $ 3.7 kohm, dI/I0 of 0.69 at full weight at tt and 0.61 at ss_hot
 
 * Split tails, I0 = 4 iref each
 XMN1a s1 nbias vss vss sg13_lv_nmos w=10u l=1u ng=2 $ iref unit, L 1 for output resistance at Vds near 0.15 V

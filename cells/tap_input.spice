@@ -1,15 +1,15 @@
-* tap_input: data coupling network
+* Data input network
 .subckt tap_input dinp dinn vcm gp gn vss
 
-* coupling caps, 1 pF each
-XCinp dinp gp cap_cmim w=25.8u l=25.8u
-XCinn dinn gn cap_cmim w=25.8u l=25.8u
+* Coupling capacitors
+XCinp dinp gp cap_cmim w=25.8u l=25.8u $ 1 pF, a_in near 0.8 against the triode gates
+XCinn dinn gn cap_cmim w=25.8u l=25.8u $ as XCinp
 
-* bias resistors to the data common mode, 200 kohm each
-XRinp gp vcm vss rhigh w=0.5u l=73.5u b=0
-XRinn gn vcm vss rhigh w=0.5u l=73.5u b=0
+* Bias resistors to the data common mode
+XRinp gp vcm vss rhigh w=0.5u l=61.7u b=0 $ 200 kohm at tt including the kit's end and width terms
+XRinn gn vcm vss rhigh w=0.5u l=61.7u b=0 $ as XRinp
 
-* wire loads on the gate nets
+* Estimated wire loads
 XCwp gp vss cparasitic c=8f
 XCwn gn vss cparasitic c=8f
 .ends tap_input

@@ -49,3 +49,10 @@ Raw vectors renamed by ngspice
 ------------------------------
 A vector made with ``let x = v(node)`` is written to the raw file as ``v(x)``, so the measurement
 code could not find it. The decks write ``let x = v(node) + 0``, which keeps the plain name.
+
+Bias resistors 19% high
+-----------------------
+The rhigh bias resistors of the input network were drawn from the sheet resistance alone
+(w 0.5 um, l 73.5 um) and came out at 238 kohm at tt, because the kit's model adds end resistance
+and narrows the width. The sizing script, which uses the kit's own resistor equations, gives
+l 61.7 um for 200 kohm, and the netlist was changed to that.

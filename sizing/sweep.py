@@ -20,7 +20,7 @@ OUTPUT = ROOT / "build" / "sizing"
 KIT = "ihp-sg13g2"
 
 # One finger each; the finger width sets the narrow-width effect
-WIDTHS = [1.0, 2.0, 5.0]
+WIDTHS = [1.0, 2.0, 5.0, 6.75, 10.0]
 LENGTHS = [0.13, 0.18, 0.27, 0.34, 0.5, 0.7, 1.0, 1.5, 2.0]
 VDS = [0.025, 0.05, 0.075, 0.1, 0.125, 0.15, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.2]
 VGS_STOP = 1.2

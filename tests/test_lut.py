@@ -171,3 +171,65 @@ def test_sweep_output_cut_mid_line_fails(small_sweep, tmp_path):
 def test_missing_sweep_output_fails(small_sweep, tmp_path):
     with pytest.raises(sweep.SweepError, match="not written"):
         sweep.read_sweep(tmp_path / "nmos.txt", "nmos")
+
+
+# Triode figures under the first swept Vds
+
+def write_triode_table(path):
+    """ID/W = Vgs Vds - Vds^2/2 in every finger, length and Vsb, a quadratic through the origin."""
+    grid = np.meshgrid(FINGER, LENGTH, VSB, VDS, VGS, indexing="ij")
+    shape = grid[0].shape
+    values = {name: np.full(shape, 1.0) for name in lut.QUANTITIES}
+    gate, drain = grid[4], grid[3]
+    values["id_w"] = gate * drain - drain ** 2 / 2
+    values["gm_w"] = drain
+    values["gmb_w"] = 0.2 * drain
+    values["gds_w"] = gate - drain
+    values["gm_id"] = known_gm_id(gate)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, finger=FINGER, length=LENGTH, vsb=VSB, vds=VDS, vgs=VGS, corner="tt", **values)
+    return path
+
+
+@pytest.fixture
+def triode_library(tmp_path):
+    write_triode_table(tmp_path / "tt" / "nmos.npz")
+    return lut.Library(tmp_path)
+
+
+def test_small_vds_follows_the_quadratic(triode_library):
+    point = lut.triode("nmos", "tt", 0.5e-6, 0.6, 0.02, finger=2e-6, library=triode_library)
+    print(f"id_w = {point['id_w']:.6g}, gm_w = {point['gm_w']:.6g}, gds_w = {point['gds_w']:.6g}")
+    assert point["id_w"] == pytest.approx(0.6 * 0.02 - 0.02 ** 2 / 2, rel=1e-9)
+    assert point["gm_w"] == pytest.approx(0.02, rel=1e-9)
+    assert point["gmb_w"] == pytest.approx(0.004, rel=1e-9)
+    assert point["gds_w"] == pytest.approx(0.6 - 0.02, rel=1e-9)
+    assert point["gm_id"] == pytest.approx(0.02 / (0.6 * 0.02 - 0.02 ** 2 / 2), rel=1e-9)
+    assert point["kp"] == pytest.approx(0.02 * 0.5e-6 / 0.02, rel=1e-9)
+
+
+def test_small_vds_on_the_grid_matches_the_table(triode_library):
+    table = triode_library.table("nmos", "tt")
+    inside = table.at_small_vds(0.5e-6, 0.7, 0.3, finger=3e-6)
+    plain = table.at(0.5e-6, 0.7, 0.3, finger=3e-6)
+    for name in lut.QUANTITIES:
+        assert inside[name] == plain[name]
+
+
+def test_small_vds_asks_only_for_the_named_figures(triode_library):
+    table = triode_library.table("nmos", "tt")
+    point = table.at_small_vds(0.5e-6, 0.6, 0.01, names=("id_w",))
+    assert set(point) == {"id_w", "length", "vgs", "vds", "vsb", "finger"}
+    assert point["vds"] == 0.01
+
+
+@pytest.mark.parametrize("vds", [0.0, -0.01])
+def test_small_vds_without_a_triode_bias_raises(triode_library, vds):
+    with pytest.raises(lut.OutsideTable):
+        lut.triode("nmos", "tt", 0.5e-6, 0.6, vds, library=triode_library)
+
+
+def test_repeated_names_are_summed_once(library):
+    once = lut.bias("nmos", "tt", 0.37e-6, 0.613, 0.21, library=library, names=("id_w",))["id_w"]
+    twice = lut.bias("nmos", "tt", 0.37e-6, 0.613, 0.21, library=library, names=("id_w", "id_w"))["id_w"]
+    assert twice == once
