@@ -48,13 +48,13 @@ and a positive weight (wp above wn) raises Vx1 and lowers Vx2.
 vrg is the replica gate of the bias loop. It is a port of its own so that a loop-gain probe can
 open the loop in a testbench. The top cell ties it to vcm.
 
-Every testbench drives dinp/dinn through 100 ohm per side with 30 ps edges, wp/wn through 1 kohm
+Every testbench drives dinp/dinn through 100 ohm per side (PRBS7 with 30 ps edges in the eye bench), wp/wn through 1 kohm
 per side around 0.6 V (full weight is +/-300 mV differential), sources 20 uA into iref and loads
 each output with 200 fF for the other taps and the slicer.
 
 ## Results
 
-All figures below come from `signoff run signoff/tap.toml` on the committed netlists: schematic
+All figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` on this commit's netlists: schematic
 simulations with the kit's junction areas and estimated wire loads, at the four corners of the
 specification. None is from an extracted layout or from the model yet, so the rows that the
 specification judges after extraction (gain, bandwidth, feedthrough) are met here on the
@@ -62,18 +62,18 @@ schematic only.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.843 | 0.917 | 1.047 | 0.773 | schematic |
-| -3 dB bandwidth at full weight (MHz) | >= 600 | 928 | 774 | 864 | 1070 | schematic |
+| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.843 | 0.917 | 1.047 | 0.772 | schematic |
+| -3 dB bandwidth at full weight (MHz) | >= 600 | 929 | 774 | 865 | 1071 | schematic |
 | THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.11 | 0.41 | 0.29 | 0.24 | schematic |
 | weight INL (% FS) | <= 3 | 0.78 | 1.54 | 1.56 | 0.18 | schematic |
-| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -216 | -204 | -206 | -217 | schematic, no mismatch |
+| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -221 | -212 | -219 | -248 | schematic, no mismatch |
 | feedthrough under mismatch, 3 sigma (% FS) | <= 5 | 4.1 / -4.7 | | | | schematic, 30 samples at tt |
 | output offset, 3 sigma (mV) | <= 15 | 5.9 / -6.7 | | | | schematic, 30 samples at tt |
 | power (mW) | <= 5 | 4.08 | | | | schematic |
-| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 248 | 260 | 304 | 227 | schematic |
-| bias loop phase margin (deg) | >= 60 | 88.4 | 88.8 | 88.1 | 88.2 | schematic |
-| start-up after the supply ramp (us) | <= 5 | 1.17 | 1.51 | 1.98 | 0.74 | schematic |
-| bandwidth, stretch (MHz) | >= 1000 | 928 | 774 | 864 | 1070 | schematic, missed |
+| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 247 | 260 | 304 | 227 | schematic |
+| bias loop phase margin (deg) | >= 60 | 88.6 | 89.0 | 88.3 | 88.5 | schematic |
+| start-up after the supply ramp (us) | <= 5 | 0.93 | 1.22 | 1.61 | 0.59 | schematic |
+| bandwidth, stretch (MHz) | >= 1000 | 929 | 774 | 865 | 1071 | schematic, missed at three corners |
 | output noise to 1 GHz, stretch (uVrms) | <= 500 | 414 | 440 | 413 | 395 | schematic, .noise estimate |
 | model bandwidth against transistors (%) | <= 10 | | | | | not built |
 
@@ -82,8 +82,8 @@ limit; the lower one has the larger magnitude and still meets it. The feedthroug
 row belongs to this project, not to the specification: a symmetric schematic has no feedthrough,
 so the zero-weight output is also judged with the kit's mismatch drawn on every device.
 
-The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.843 V/V at
--300 mV weight to +0.843 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
+The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.842 V/V at
+-300 mV weight to +0.842 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
 signs.
 
 ## Running it
