@@ -26,18 +26,25 @@ def known_gm_id(vgs):
     return 30 - 20 * vgs
 
 
-def write_table(path, drop=None):
+def table_grid():
     grid = np.meshgrid(FINGER, LENGTH, VSB, VDS, VGS, indexing="ij")
-    shape = grid[0].shape
-    values = {name: np.full(shape, 1.0) for name in lut.QUANTITIES}
+    return grid, {name: np.full(grid[0].shape, 1.0) for name in lut.QUANTITIES}
+
+
+def save_table(path, values):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    np.savez(path, finger=FINGER, length=LENGTH, vsb=VSB, vds=VDS, vgs=VGS, corner="tt", **values)
+    return path
+
+
+def write_table(path, drop=None):
+    grid, values = table_grid()
     values["id_w"] = known_id_w(*grid)
     values["gm_id"] = known_gm_id(grid[4])
     values["vdsat"] = 0.1 + 0.5 * grid[4]
     if drop:
         del values[drop]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, finger=FINGER, length=LENGTH, vsb=VSB, vds=VDS, vgs=VGS, corner="tt", **values)
-    return path
+    return save_table(path, values)
 
 
 @pytest.fixture
@@ -177,18 +184,14 @@ def test_missing_sweep_output_fails(small_sweep, tmp_path):
 
 def write_triode_table(path):
     """ID/W = Vgs Vds - Vds^2/2 in every finger, length and Vsb, a quadratic through the origin."""
-    grid = np.meshgrid(FINGER, LENGTH, VSB, VDS, VGS, indexing="ij")
-    shape = grid[0].shape
-    values = {name: np.full(shape, 1.0) for name in lut.QUANTITIES}
+    grid, values = table_grid()
     gate, drain = grid[4], grid[3]
     values["id_w"] = gate * drain - drain ** 2 / 2
     values["gm_w"] = drain
     values["gmb_w"] = 0.2 * drain
     values["gds_w"] = gate - drain
     values["gm_id"] = known_gm_id(gate)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    np.savez(path, finger=FINGER, length=LENGTH, vsb=VSB, vds=VDS, vgs=VGS, corner="tt", **values)
-    return path
+    return save_table(path, values)
 
 
 @pytest.fixture
