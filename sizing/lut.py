@@ -70,7 +70,8 @@ class Table:
             if not np.all(np.isfinite(array)):
                 raise TableError(f"table {path}: {name} holds non-finite values")
 
-        # Narrow-width terms go as 1/W, so the finger axis is interpolated in 1/W
+        # Interpolate the finger axis in 1/W. The current per um still rises past 5 um fingers,
+        # so the drawn finger widths are swept points rather than interpolated ones.
         self.inverse_finger = 1.0 / self.axes["finger"][::-1]
 
     def finger_bracket(self, finger):
