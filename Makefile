@@ -40,5 +40,11 @@ signoff:
 
 check: test signoff
 
+# Every bench at the corners and crossings of crossings/crossings.toml, outside CI
+.PHONY: crossings
+CROSSINGS_OPTIONS ?=
+crossings:
+	python3 crossings/report.py $(CROSSINGS_OPTIONS)
+
 clean:
 	rm -rf build
