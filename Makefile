@@ -3,9 +3,16 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all generated sizing size bench-% prbs test check signoff clean
+.PHONY: all deps generated sizing size bench-% prbs test check signoff clean
 
 all: generated sizing test signoff
+
+# Check the machine's tools and install the Python packages into the running python3
+# (a virtual environment's, when one is active), once they are missing
+deps:
+	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT" >&2; exit 1; }
+	@python3 -c "import numpy, scipy, spicelib, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Regenerate the decks that scripts type out
 generated: benches/inl.sp benches/prbs7_pwl.inc
@@ -19,23 +26,23 @@ benches/prbs7_pwl.inc: benches/gen_prbs7.py measure/prbs.py
 # Sizing tables and device sizes
 sizing: build/sizing/.done
 
-build/sizing/.done: sizing/sweep.py signoff/tap.limits.toml
+build/sizing/.done: sizing/sweep.py signoff/tap.limits.toml | deps
 	python3 -m sizing.sweep
 
-size: build/sizing/.done
+size: build/sizing/.done deps
 	python3 -m sizing.size
 
 # Run one bench at one corner, for example make bench-ac CORNER=ss_hot
-bench-%:
+bench-%: deps
 	signoff sim signoff/tap.toml $* --corner $(CORNER)
 
 # Main job: the whole tap on PRBS7 at typical
 prbs: bench-prbs
 
-test:
+test: deps
 	python3 -m pytest -q tests
 
-signoff:
+signoff: deps
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 check: test signoff
@@ -43,7 +50,7 @@ check: test signoff
 # Every bench at the corners and crossings of crossings/crossings.toml, outside CI
 .PHONY: crossings
 CROSSINGS_OPTIONS ?=
-crossings:
+crossings: deps
 	python3 crossings/report.py $(CROSSINGS_OPTIONS)
 
 clean:

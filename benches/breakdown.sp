@@ -42,6 +42,12 @@ let i_side_ma = 1000*(@n.xdut.x1.xcore.xmc1a1.nsg13_lv_nmos[ids] + @n.xdut.x1.xc
 let ocm = (v(outp) + v(outn))/2
 let vcm = v(xdut.x1.vcm)
 let feed_drain = v(xdut.x1.xbias.pb)
+let feed_ratio = 8*@n.xdut.x1.xbias.xmnf1.nsg13_lv_nmos[ids]/(4*iref)
+let ref_vds = v(xdut.x1.xbias.nref)
+let feed_vds = v(xdut.x1.xbias.feed1)
+let tail_vds = v(xdut.x1.xcore.s2)
+let tail_ratio = 4*(@n.xdut.x1.xcore.xmn1a.nsg13_lv_nmos[ids] + @n.xdut.x1.xcore.xmn2a.nsg13_lv_nmos[ids])/(4*iref)
+let copy_ratio = @n.xdut.x1.xcore.xmpr1.nsg13_lv_pmos[ids]/@n.xdut.x1.xcore.xmpw1.nsg13_lv_pmos[ids]
 echo "vcm_v = $&vcm"
 echo "stack_ratio = $&stack_ratio"
 echo "i0_ratio = $&i0_ratio"
@@ -56,6 +62,12 @@ echo "a_cas2 = $&a_cas2"
 echo "i_side_ma = $&i_side_ma"
 echo "ocm_v = $&ocm"
 echo "feed_drain_v = $&feed_drain"
+echo "feed_ratio = $&feed_ratio"
+echo "ref_vds_v = $&ref_vds"
+echo "feed_vds_v = $&feed_vds"
+echo "tail_vds_v = $&tail_vds"
+echo "tail_ratio = $&tail_ratio"
+echo "copy_ratio = $&copy_ratio"
 
 * input divider and gain at 10 MHz
 ac lin 1 10meg 10meg

@@ -69,7 +69,7 @@ def differs(device, corner):
 
 def derive(d, corners, ops):
     tt = ops[NOMINAL]
-    size_units(d)
+    size_units(d, tt)
     triode_length = size_triode(d)
     size_cascode(d, tt)
     size_pair(d, tt)
@@ -81,8 +81,8 @@ def derive(d, corners, ops):
     size_input(d)
 
 
-def size_units(d):
-    """nbias unit as a diode at its own current, and every group made of it."""
+def size_units(d, tt):
+    """nbias unit as a diode at its own current, every group made of it, and the cascodes over it."""
     name = NOMINAL
     width, _ = fit_width("nmos", name, PLAN["unit_l"], PLAN["i_unit"], 1, PLAN["unit_fingers"],
                          lambda f: diode_lookup("nmos", name, PLAN["unit_l"], PLAN["unit_gm_id"], 0.0, f),
@@ -93,19 +93,32 @@ def size_units(d):
         choose(d[key], f"gm/ID {PLAN['unit_gm_id']} a unit at {PLAN['i_unit'] * 1e6:g} uA, "
                        f"{current * 1e6:g} uA in all",
                width, PLAN["unit_l"], PLAN["unit_fingers"], round(current / PLAN["i_unit"]))
+
+    # Reference cascode as a diode over nref, and the feed cascode at its current density
+    length, gm_id = PLAN["ref_cascode_l"], PLAN["ref_cascode_gm_id"]
+    width, _ = fit_width("nmos", name, length, PLAN["i_unit"], 1, PLAN["ref_cascode_fingers"],
+                         lambda f: diode_lookup("nmos", name, length, gm_id, tt["ref_vds"], f),
+                         "reference cascode", d["ref_cascode"].finger)
+    for key, current in (("ref_cascode", PLAN["i_ref"]), ("feed_cascode", PLAN["i_feed"])):
+        choose(d[key], f"gm/ID {gm_id} a unit at {PLAN['i_unit'] * 1e6:g} uA over nref, "
+                       f"{current * 1e6:g} uA in all",
+               width, length, PLAN["ref_cascode_fingers"], round(current / PLAN["i_unit"]))
+
     choose_passive(d["r_filter"], f"{PLAN['filter_r'] / 1e3:g} kohm",
                    snap(resistor_length("rppd", PLAN["filter_r"], PLAN["filter_width"]), PLAN["resistor_step"]),
                    PLAN["filter_width"])
 
 
 def size_triode(d):
-    """Shortest swept L that holds the length draw, then the area."""
+    """Shortest L on the drawing grid that holds the length draw, then the area."""
     k = PLAN["k_ratio"]
     draw = MISMATCH["nmos"]["dl"] / (PLAN["length_error"] * math.sqrt(PLAN["triode_units"]))
-    lengths = [float(value) for value in library().table("nmos", NOMINAL).axes["length"] if value >= draw - 1e-12]
-    if not lengths:
-        raise SizingError("no swept length holds the triode's length draw")
-    triode_length = lengths[0]
+    triode_length = math.ceil(draw / PLAN["length_step"] - 1e-6) * PLAN["length_step"]
+
+    # An L between the swept ones is interpolated linearly, which reads the current a few percent high
+    lengths = library().table("nmos", NOMINAL).axes["length"]
+    if not lengths[0] <= triode_length <= lengths[-1]:
+        raise SizingError(f"triode L of {triode_length * 1e6:.2f} um is outside the swept lengths")
     target = (f"{PLAN['triode_area'] * 1e12:g} um2 a unit, L for {MISMATCH['nmos']['dl'] * 1e9:g} nm "
               f"under {PLAN['length_error'] * 100:g}% a device")
     choose(d["triode"], target, PLAN["triode_area"] / triode_length, triode_length, PLAN["triode_fingers"],

@@ -24,12 +24,22 @@ def root(function, low, high, what):
 def solve_bias(d, corner):
     name, vdd, ref = corner.name, corner.vdd, PLAN["i_ref"]
     op = {}
-    nbias = d["unit_diode"].diode(name, ref)
 
-    # Stack feed through MNR and the PMOS mirror
-    feed = settle(lambda i: d["feed"].current(name, nbias, vdd - d["feed_diode"].diode(name, i)),
-                  4 * ref, f"stack feed at {name}", tolerance=1e-12)
+    # Reference, two stacked diodes
+    nbias = d["unit_diode"].diode(name, ref)
+    vgs_cascode = d["ref_cascode"].diode(name, ref, nbias)
+    cascode_gate = nbias + vgs_cascode
+
+    # Feed bottom units under their cascodes, into the PMOS diode
+    def feed_excess(node):
+        current = d["feed"].bounded_current(name, nbias, node)
+        pb = vdd - d["feed_diode"].diode(name, current)
+        return d["feed_cascode"].bounded_current(name, cascode_gate - node, pb - node, node) - current
+
+    feed_node = root(feed_excess, 0.03, cascode_gate - 0.05, f"feed cascode source at {name}")
+    feed = d["feed"].current(name, nbias, feed_node)
     vsg_feed = d["feed_diode"].diode(name, feed)
+    pb = vdd - vsg_feed
     rd = d["rd"].resistance(corner)
 
     # Replica loop: vcm = Vx0 + I RD + Vgs(MD), with MR carrying I at Vgs = vcm
@@ -38,8 +48,13 @@ def solve_bias(d, corner):
         vgs = d["diode"].diode(name, current, source)
         return d["replica"].current(name, source + vgs, vx) - current, source, vgs
 
+    # Search Vx0 only where the diode's source stays inside the swept Vsb
+    highest = float(library().table("nmos", name).axes["vsb"][-1])
+
+    # MPT copies MPB at Vsd = vdd - vcm, not at the diode's own Vsg
     def delivered(current):
-        vx = root(lambda v: stack(v, current)[0], 0.005, 0.3, f"bias replica Vx0 at {name}")
+        vx = root(lambda v: stack(v, current)[0], 0.005, min(0.3, highest - current * rd),
+                  f"bias replica Vx0 at {name}")
         _, source, vgs = stack(vx, current)
         op.update(vx0=vx, vcm=source + vgs, rd_source=source, vgs_diode=vgs)
         return d["feed_copy"].current(name, vsg_feed, vdd - op["vcm"])
@@ -53,14 +68,18 @@ def solve_bias(d, corner):
         current = d["ota_tail"].current(name, nbias, v)
         vsg = d["ota_load"].diode(name, current / 2)
         return vcm - d["ota_pair"].gate(name, current / 2, vdd - vsg - v, v)
+
     tail = settle(tail_node, 0.2, f"OTA tail at {name}")
     i_ota = d["ota_tail"].current(name, nbias, tail)
     vsg_load = d["ota_load"].diode(name, i_ota / 2)
 
-    op.update(nbias=nbias, i_feed=feed, i_stack=stack_current, feed_vds=vdd - vsg_feed, vsg_feed=vsg_feed,
+    op.update(nbias=nbias, ref_vds=nbias, cascode_gate=cascode_gate, i_feed=feed, feed_vds=feed_node,
+              feed_drain=pb, vsg_feed=vsg_feed, i_stack=stack_current, feed_ratio=stack_current / (4 * ref),
               rd=rd, ota_tail=tail, i_ota=i_ota, vsg_ota_load=vsg_load)
     d["unit_diode"].bias[name] = (nbias, nbias, 0.0)
-    d["feed"].bias[name] = (nbias, vdd - vsg_feed, 0.0)
+    d["ref_cascode"].bias[name] = (vgs_cascode, vgs_cascode, nbias)
+    d["feed"].bias[name] = (nbias, feed_node, 0.0)
+    d["feed_cascode"].bias[name] = (cascode_gate - feed_node, pb - feed_node, feed_node)
     d["feed_diode"].bias[name] = (vsg_feed, vsg_feed, 0.0)
     d["feed_copy"].bias[name] = (vsg_feed, vdd - vcm, 0.0)
     d["diode"].bias[name] = (op["vgs_diode"], op["vgs_diode"], op["rd_source"])
@@ -73,10 +92,14 @@ def solve_bias(d, corner):
 
 def bias_margins(d, corner, op):
     name, vdd, vcm = corner.name, corner.vdd, op["vcm"]
+    replica = d["replica"].point(name)
     return {"ota_tail_margin": op["ota_tail"] - d["ota_tail"].point(name)["vdsat"],
             "ota_load_margin": vdd - vcm - d["ota_load"].point(name)["vdsat"],
             "feed_margin": vdd - vcm - d["feed_copy"].point(name)["vdsat"],
-            "feed_ratio": op["i_feed"] / (4 * PLAN["i_ref"])}
+            "feed_bottom_margin": op["feed_vds"] - d["feed"].point(name)["vdsat"],
+            "feed_cascode_margin": d["feed_cascode"].bias[name][1] - d["feed_cascode"].point(name)["vdsat"],
+            "feed_bottom_ratio": op["i_feed"] / (4 * PLAN["i_ref"]),
+            "d_replica": vcm - replica["vth"] - op["vx0"]}
 
 
 # Weight path and core
