@@ -78,3 +78,79 @@ answers it and the run of this project that covers it. A run named here is a ben
      - Each replica is one whole core unit (K = 4), and the weight-path mirrors are wide. A row
        of this project holds the zero-weight feedthrough under mismatch.
      - ``feedthrough_mismatch`` row, 30 fixed-seed mismatch samples at tt.
+
+Review of the first cut
+-----------------------
+
+The landed first cut was simulated at conditions outside its four corners, and its plan for the
+next steps was read against the requirements. Each fault below was shown by a failing case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Run that covers it
+   * - G1
+     - The full-weight gain fell with supply, temperature and sheet resistance, and the corners
+       paired fast only with cold: 0.692 at tt, 1.32 V, 85 C, 0.617 at ff, 1.32 V, 85 C with
+       wcs passives, and 1.22 at ss, 1.08 V, 0 C with bcs passives, a spread of 2.0.
+     - blocking
+     - A fifth corner, ff_hot (ff, 1.32 V, 85 C, wcs). The stack feed copies iref exactly (G2),
+       and the core was resized: 0.751 (ss_cold) to 0.995 V/V (ff_cold) over the five corners
+       and seven crossings, a spread of 1.32, with 0.795 at ff_hot.
+     - ``ac`` gain row at ff_hot; ``make crossings`` (doc/crossings.rst).
+   * - G2
+     - The bias stack feed was an NMOS mirror whose drain followed vdd, so it carried 1.00 to
+       1.30 times 4 iref and D followed the supply.
+     - serious
+     - Two stacked diodes carry iref, and the feed's bottom units copy them through cascodes at
+       the reference's own Vds: 0.987 to 1.026 times 4 iref over twelve conditions. D still
+       follows the rppd sheet resistance, because iref is a fixed bench current, and the
+       diode's share of D is kept small by a deep weak-inversion diode.
+     - ``breakdown`` bench of ``crossings/crossings.toml`` (stack_ratio, feed_ratio, d_v).
+   * - G3
+     - A 3-sigma row was judged only on the bounds it had, so a mean of -2 mV with 3 sigma of
+       14 mV would pass at -16 mV.
+     - serious
+     - The offset row holds min -15 and max 15 mV, and the feedthrough_mismatch row min -5 and
+       max 5% FS.
+     - ``offset`` and ``feedthrough_mismatch`` rows, 30 samples at tt.
+   * - G4
+     - ``make prbs`` in a clean clone inside a new virtual environment stopped with "No module
+       named 'numpy'", because only .ci/run installed the packages.
+     - serious
+     - A ``deps`` target, which every README command needs, checks ngspice, signoff and the kit
+       and installs requirements.txt into the running python3 when a package is missing.
+     - ``make prbs`` and ``make check`` in a clean clone inside a new virtual environment.
+   * - G5
+     - The 0.75 V data common mode of the specification sat at 0.56 V and no row held it.
+     - serious
+     - A row holds vcm at 0.70 to 0.80 V at the five corners. It is not met (0.494 to
+       0.601 V) and stays open after three recorded attempts (doc/failures.rst).
+     - ``data_common_mode`` row (``bias_loop.vcm_v``).
+
+Ways to a 0.75 V data common mode
+---------------------------------
+
+vcm is the triode threshold plus its overdrive. Three ways were estimated before any was tried.
+
+Shorter triode units raise the threshold: 0.367 V at L = 0.2 um and 0.448 V at 0.13 um against
+0.293 V at 0.34 um (tt). Kt must stay where it is, so the unit area falls with L squared: a
+quarter of it at 0.2 um, which roughly doubles the threshold mismatch of the replica units that
+set the feedthrough under mismatch, and the 2 nm length draw weighs twice as much.
+
+A larger overdrive at the same length means a larger D or Vx0. The gain goes as 1/D, so the
+0.19 V needed at tt would cost about half the gain, more than the accurate feed freed, and a bleed
+of 20% at pp and pn would return only a quarter of it while adding offset and about 0.4 mW.
+
+A lifted source node adds a fixed voltage but does not narrow the spread. The threshold moves
+0.15 V over the five corners, and the overdrive moves against it by only 0.04 to 0.05 V, so a
+0.1 V window cannot be met by any fixed shift. The lift would also take 0.15 to 0.2 V that the
+cascodes do not have at ss_hot.
+
+Shorter units were the most promising and were tried first with a larger overdrive. The attempts
+and their figures are in doc/failures.rst under "Data common mode".

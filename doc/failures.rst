@@ -56,3 +56,80 @@ The rhigh bias resistors of the input network were drawn from the sheet resistan
 (w 0.5 um, l 73.5 um) and came out at 238 kohm at tt, because the kit's model adds end resistance
 and narrows the width. The sizing script, which uses the kit's own resistor equations, gives
 l 61.7 um for 200 kohm, and the netlist was changed to that.
+
+Gain followed the supply
+------------------------
+The first cut's gain fell from 0.878 at tt, 1.08 V, 85 C to 0.692 at tt, 1.32 V, 85 C, and spanned
+0.62 to 1.22 V/V over the operating range. The breakdown bench (``benches/breakdown.sp``, run
+from ``crossings/crossings.toml`` on the schematic) showed the bias stack fed at 0.98 to 1.30
+times 4 iref. The feed was a mirror of 10u/1u NMOS units in weak inversion whose drain sat at
+vdd - Vsg of a PMOS diode. The kit's long NMOS hold their current poorly against Vds in weak
+inversion: a 40u/2u unit at 10 uA carries 1.25 to 1.29 times its diode's current at 0.6 V, and a
+10u/2u unit 1.11 to 1.15 times (a one-device probe at tt, ff_hot and ss_cold). The feed now
+copies the reference through cascodes at the reference's own Vds (below).
+
+Self-biased cascode reference in triode at ff_hot
+-------------------------------------------------
+The first fix fed iref through an rppd from the cascode gate to the bottom gate, so that the
+bottom units sat near 0.15 to 0.2 V like the core tails. At ff_hot the bottom Vgs is only 0.2 V,
+which leaves the reference cascode 60 mV of Vds: it went into triode, the bottom Vds fell to
+0.14 V against 0.24 V in the feed, and the feed carried 1.08 times 4 iref. The reference is now
+two stacked diodes, so the feed's bottom units see exactly the reference's Vds (0.16 to 0.29 V)
+and the feed holds 0.995 to 1.013 times 4 iref at the NMOS and 0.987 to 1.026 after the PMOS
+mirror (80u/2u), over all twelve conditions.
+
+D from a triode device instead of RD
+------------------------------------
+With RD of rppd, D and the gain follow the sheet resistance (plus or minus 10%). A triode unit
+at gate vrg in place of RD makes D track Vx0 and the sheet resistance drop out, but the gain then
+fell from 0.920 at ss_cold to 0.675 at ss_hot, a spread of 1.64, because D rises as the mobility
+falls. RD stayed an rppd, which keeps the gain flat in temperature, and the deep weak-inversion
+diode MD (160u) keeps the diode's share of D small.
+
+Replica out of triode with low-resistance passives, hot
+--------------------------------------------------------
+With the feed accurate, the gain at ss_bcs_hot (ss, 1.08 V, 85 C, bcs) was 0.906 against 1.29 at
+ff_cold, and the replica Vx1 - Vx2 there was 402 mV against 281 mV in the core: the heavy replica
+had left triode, because bcs passives lower D and raise dI/I0 while the hot, slow triode raises
+Vx0. The triode unit was widened from 5.75 to 6.25 um (Vx0 down) and RS lengthened, which keeps
+every replica within 5% of its core Vx at all twelve conditions.
+
+INL at ss with low-resistance passives, cold
+--------------------------------------------
+The signed gain then bent upwards at the ends, for 4.30% FS of INL at ss_bcs_cold with wide
+(2 x 40u) weight devices. A larger RS alone cost gain faster than INL (3.56% FS at a minimum gain
+of 0.741). The weight devices are now narrow (2 x 10u), so their own compression at full weight
+offsets the replica's expansion: 2.62% FS at ss_bcs_cold and 1.88% at tt. The cost is tail
+headroom: the weight pair's sources sit at 0.06 to 0.17 V, so at ss_cold the split tails carry
+0.85 times 4 iref and the output common mode falls to 0.25 to 0.30 V at the slow corners. This
+is listed in doc/crossings.rst as a miss of the output common-mode aim.
+
+Bandwidth at ss_hot with wide cascodes
+--------------------------------------
+Cascodes of 60u a unit brought the INL at ss_bcs_cold to 3.88% FS but the bandwidth at ss_hot to
+673 MHz, under the 700 MHz kept in schematic for extraction. They are 48u a unit: 715 MHz at
+ss_hot (breakdown and ac benches of the candidate) and 2.78% FS at ss_bcs_cold.
+
+Data common mode
+----------------
+The locked row holds vcm at 0.70 to 0.80 V at the five corners. vcm is the triode threshold plus
+its overdrive, and the threshold of the triode unit alone moves 0.15 V over the five corners
+(0.207 V at ff_hot to 0.358 V at ss_cold at L = 0.34 um, PSP's vth at Vds = 65 mV), so the
+spread does not fit the 0.1 V window unless the overdrive moves against it. Each attempt below
+was run with the breakdown bench over the twelve conditions of ``crossings/crossings.toml``.
+
+1. Larger overdrive (RD 16 to 20 um, L = 0.4 um): vcm 0.488 to 0.648 V, gain 0.530 (ss_cold) to
+   0.702 V/V, 0.563 at ff_hot. The gain row fails at four of the five corners.
+2. Shorter triode units (L = 0.2 um, same Kt, 3.15u wide): vcm 0.583 (ff_hot) to 0.700 V
+   (ss_cold) at the five corners, gain 0.978 to 1.269. The offset stays inside its row (mean
+   minus and plus 3 sigma -10.0 and +10.8 mV, 30 samples at tt), but the feedthrough under mismatch reaches -7.76% FS
+   against 5%, because the replica units are a quarter of the area.
+3. Shorter units and a larger overdrive together (L = 0.2 um, RD 22 um): vcm 0.630 (ff_cold) to
+   0.732 V at the five corners, gain 0.680 V/V at ff_hot, under the gain row. Its replica units
+   are those of attempt 2, whose feedthrough under mismatch failed (this variant was not run
+   with mismatch). With L = 0.13 um and RD 19 um vcm reached 0.662 to
+   0.830 V, but the replicas left triode at the slow corners (replica Vx 111 mV
+   from the core's at ss_bcs_cold, INL 14% FS there, bandwidth 362 MHz at ss_hot).
+
+The shipped design keeps L = 0.4 um: vcm 0.494 (ff_hot) to 0.601 V (ss_cold), with every binding
+row met. The row stays in signoff/pending with this figure.
