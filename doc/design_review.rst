@@ -154,3 +154,47 @@ cascodes do not have at ss_hot.
 
 Shorter units were the most promising and were tried first with a larger overdrive. The attempts
 and their figures are in doc/failures.rst under "Data common mode".
+
+Review of the changed bias cell
+-------------------------------
+
+The new reference and stack feed change the bias structure, so the changed plan was read by one
+reviewer who had only the requirements, the locked limits and the plan, and who worked failing
+cases by hand without simulation. The reviewer found no fault in the stack feed's copy, the OTA's
+headroom, the loop's stability (about 65 to 70 deg by hand) or its start-up, and estimated the
+power at 4.1 to 4.5 mW.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Run that covers it
+   * - B1
+     - The narrow weight pair leaves the split tails at 0.06 V of Vds at ss_cold, under
+       saturation, so they carry 0.85 times 4 iref, D in the core rises by 4 to 14% and the
+       output common mode spreads to 0.25 to 0.42 V.
+     - serious
+     - Not fixed. The narrow pair is what holds the INL under 3% at ss_bcs_cold, and the gain
+       and INL rows are met at every condition with the tails as they are. The output
+       common-mode aim of 0.30 to 0.40 V is missed at the slow corners and at ff_hot, and the
+       misses are written in doc/crossings.rst.
+     - ``breakdown`` (tail_ratio, tail_vds_v, ocm_v) and ``inl`` in ``make crossings``.
+   * - B2
+     - By hand, the triode units at Vx0 = 0.106 V and D = 0.157 V reach the edge of triode at
+       full weight and a 75 mV data trough, for about 5% FS of INL at a hot corner.
+     - serious
+     - Not seen in simulation: the INL is at most 2.62% FS (ss_bcs_cold) and the THD at most
+       0.69% over the five corners and seven crossings, and every replica stays within 5% of its
+       core's Vx split. No change.
+     - ``inl`` and ``thd`` at every corner and crossing.
+   * - B3
+     - The data common-mode row is unmet (0.46 to 0.61 V against 0.70 to 0.80 V). Holding the
+       gain row bounds D, and with it vcm, well under 0.70 V at the fast hot corners.
+     - blocking for a release
+     - Three attempts are recorded in doc/failures.rst, and the row stays in signoff/pending
+       with its best figure.
+     - ``data_common_mode`` row.

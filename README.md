@@ -25,7 +25,8 @@ and the datasheet are not done yet (see Open items).
        1p   |  |             cascodes MC1* on g1, MC2* on g2 (4 units each)
           200k 200k          weight pair + RS --> PMOS mirrors --> replica stacks --> g1, g2 (K = 4)
             |  |
-            vcm <----------- tap_bias: replica triode stack + 5T OTA from iref --> vcm, nbias
+            vcm <----------- tap_bias: stacked-diode iref reference, cascoded stack feed,
+                             replica triode stack + 5T OTA --> vcm, nbias
  wp, wn (0.6 V CM) --------> weight pair in tap_core
 ```
 
@@ -42,7 +43,7 @@ and a positive weight (wp above wn) raises Vx1 and lowers Vx2.
 | tap (top) | dinp dinn wp wn iref outp outn vdd vss | wires the four leaf cells, ties vrg to vcm |
 | tap_input | dinp dinn vcm gp gn vss | two 1 pF cap_cmim, two 200 kohm rhigh to vcm |
 | tap_core | gp gn wp wn vcm nbias pp pn vdd vss | 16 triode units, 16 cascode units, weight pair, two replica stacks, g1/g2 decoupling |
-| tap_bias | iref vcm vrg nbias vdd vss | iref diode and nbias filter, replica triode stack, 5T OTA, vcm decoupling |
+| tap_bias | iref vcm vrg nbias vdd vss | stacked-diode iref reference and nbias filter, cascoded stack feed with a PMOS mirror, replica triode stack, 5T OTA, vcm decoupling |
 | tap_mirror | pp pn outp outn vdd vss | two split-gate PMOS mirrors of 8 units a device, four rppd units a load |
 
 vrg is the replica gate of the bias loop. It is a port of its own so that a loop-gain probe can
@@ -89,9 +90,9 @@ signs.
 ## Running it
 
 You need the `signoff` command, which is the project's sign-off tool, ngspice 45, the ihp-sg13g2
-kit under `$PDK_ROOT`, and Python 3.11 with the packages of `requirements.txt`. Only a last line of
-`SIGNOFF PASS` from `signoff run` is a sign-off. Today the run ends with `SIGNOFF OPEN`, because
-the items of `signoff/pending` are still open.
+kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off. Today the run ends with `SIGNOFF OPEN`, because the items of `signoff/pending` are still
+open.
 
 Run the main job, the whole tap on PRBS7 at the typical corner, which prints the eye:
 
@@ -101,9 +102,15 @@ Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
 
     make check
 
+Both commands first check that ngspice, signoff and the kit are there and install the packages of
+`requirements.txt` into the running `python3` (a virtual environment's, when one is active) if
+any is missing, so they work in a fresh clone.
+
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner, `make sizing size`
-builds the gm/ID tables and prints the device sizes, and `make generated` rewrites the decks that
-scripts type out (`benches/inl.sp`, `benches/prbs7_pwl.inc`). `.ci/run` installs what it needs,
+builds the gm/ID tables and prints the device sizes, `make generated` rewrites the decks that
+scripts type out (`benches/inl.sp`, `benches/prbs7_pwl.inc`), and `make crossings` runs every
+bench at the five corners and seven crossings of `crossings/crossings.toml` and writes
+`doc/crossings.rst` (about 15 minutes on 8 cores, outside CI). `.ci/run` installs what it needs,
 checks that the generated decks are current, builds the tables and runs `make check`.
 
 ## Layout of the repository
@@ -115,8 +122,9 @@ checks that the generated decks are current, builds the tables and runs `make ch
 | measure/ | the measurement code that the benches run as post scripts |
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
 | signoff/ | the configuration, the locked limits and the open items |
+| crossings/ | the configuration of the crossing runs and the script that writes doc/crossings.rst |
 | tests/ | pytest cases, their ngspice decks in tests/cases, and the planted fault in tests/faults |
-| doc/ | the design review and the design failures |
+| doc/ | the design review, the design failures and the crossing figures |
 
 ## Measurements
 
@@ -144,10 +152,22 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the behavioural model and its agreement row, the layouts of tap_core and
-tap_mirror with their extraction and analog configuration, the project's own rule script, the
-layout and model faults, the runs at the crossings outside the locked corners, and the datasheet.
+At this commit those are the data common-mode row, the behavioural model and its agreement row,
+the layouts of tap_core and tap_mirror with their extraction and analog configuration, the
+project's own rule script, the layout and model faults, and the datasheet.
 
-The data common mode settles near 0.56 V at tt rather than the 0.75 V of the specification's
-description, because the kit's NMOS threshold at L = 0.34 um is 0.34 V. vcm is the triode
-threshold plus its overdrive, which the bias loop sets, and a higher vcm would cost gain.
+The data common mode settles at 0.494 V (ff_hot) to 0.601 V (ss_cold) rather than the 0.70 to
+0.80 V of its row. vcm is the triode threshold plus its overdrive, the threshold alone moves
+0.15 V over the five corners, and the three attempts recorded in doc/failures.rst each cost a
+binding or project row. The ways that were estimated are in doc/design_review.rst.
+
+## Gain over the operating range
+
+The gain is set by D = Vov - Vx0 of the bias replica, which a stack of a deep weak-inversion
+diode, an rppd RD and one triode unit holds at I RD. The stack is fed from iref through two
+stacked diodes and a cascoded copy, so it carries 0.987 to 1.026 times 4 iref at every condition,
+and D no longer follows the supply. D still follows the rppd sheet resistance, because iref is a
+fixed bench current, and the output common mode does too. `make crossings` runs the tap at the
+five corners and seven crossings; doc/crossings.rst holds every figure, misses included, and the
+breakdown bench there prints the quantities that set the gain (stack current, D, Vx0, dI/I0,
+a_in, a_cas, side current, output common mode).
