@@ -188,7 +188,7 @@ power at 4.1 to 4.5 mW.
        full weight and a 75 mV data trough, for about 5% FS of INL at a hot corner.
      - serious
      - Not seen in simulation: the INL is at most 2.62% FS (ss_bcs_cold) and the THD at most
-       0.69% over the five corners and seven crossings, and every replica stays within 5% of its
+       0.69% over the five corners and seven crossings, and every replica stays within 6% of its
        core's Vx split. No change.
      - ``inl`` and ``thd`` at every corner and crossing.
    * - B3

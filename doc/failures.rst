@@ -92,7 +92,7 @@ With the feed accurate, the gain at ss_bcs_hot (ss, 1.08 V, 85 C, bcs) was 0.906
 ff_cold, and the replica Vx1 - Vx2 there was 402 mV against 281 mV in the core: the heavy replica
 had left triode, because bcs passives lower D and raise dI/I0 while the hot, slow triode raises
 Vx0. The triode unit was widened from 5.75 to 6.25 um (Vx0 down) and RS lengthened, which keeps
-every replica within 5% of its core Vx at all twelve conditions.
+every replica's Vx split within 6% of its core's at all twelve conditions (5.9% at ss_bcs_hot).
 
 INL at ss with low-resistance passives, cold
 --------------------------------------------
