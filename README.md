@@ -55,36 +55,42 @@ each output with 200 fF for the other taps and the slicer.
 
 ## Results
 
-All figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` on this commit's netlists: schematic
-simulations with the kit's junction areas and estimated wire loads, at the four corners of the
-specification. None is from an extracted layout or from the model yet, so the rows that the
-specification judges after extraction (gain, bandwidth, feedthrough) are met here on the
-schematic only.
+All figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` in a clean clone of
+commit e48ea94: schematic simulations with the kit's junction areas and estimated wire loads, at
+the five corners of the specification. None is from an extracted layout or from the model yet, so
+the rows that the specification judges after extraction (gain, bandwidth, feedthrough) are met
+here on the schematic only.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.843 | 0.917 | 1.047 | 0.772 | schematic |
-| -3 dB bandwidth at full weight (MHz) | >= 600 | 929 | 774 | 865 | 1071 | schematic |
-| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.11 | 0.41 | 0.29 | 0.24 | schematic |
-| weight INL (% FS) | <= 3 | 0.78 | 1.54 | 1.56 | 0.18 | schematic |
-| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -221 | -212 | -219 | -248 | schematic, no mismatch |
-| feedthrough under mismatch, 3 sigma (% FS) | <= 5 | 4.1 / -4.7 | | | | schematic, 30 samples at tt |
-| output offset, 3 sigma (mV) | <= 15 | 5.9 / -6.7 | | | | schematic, 30 samples at tt |
-| power (mW) | <= 5 | 4.08 | | | | schematic |
-| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 247 | 260 | 304 | 227 | schematic |
-| bias loop phase margin (deg) | >= 60 | 88.6 | 89.0 | 88.3 | 88.5 | schematic |
-| start-up after the supply ramp (us) | <= 5 | 0.93 | 1.22 | 1.61 | 0.59 | schematic |
-| bandwidth, stretch (MHz) | >= 1000 | 929 | 774 | 865 | 1071 | schematic, missed at three corners |
-| output noise to 1 GHz, stretch (uVrms) | <= 500 | 414 | 440 | 413 | 395 | schematic, .noise estimate |
-| model bandwidth against transistors (%) | <= 10 | | | | | not built |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.869 | 0.758 | 0.751 | 0.995 | 0.795 | schematic |
+| -3 dB bandwidth at full weight (MHz) | >= 600 | 856 | 715 | 809 | 970 | 845 | schematic |
+| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.44 | 0.37 | 0.16 | 0.68 | 0.36 | schematic |
+| weight INL (% FS) | <= 3 | 1.99 | 1.71 | 0.88 | 2.11 | 1.42 | schematic |
+| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -209 | -199 | -207 | -192 | -193 | schematic, no mismatch |
+| feedthrough under mismatch, 3 sigma (% FS) | -5 to 5 | 3.8 / -4.5 | | | | | schematic, 30 samples at tt |
+| output offset, 3 sigma (mV) | -15 to 15 | 7.4 / -7.4 | | | | | schematic, 30 samples at tt |
+| power (mW) | <= 5 | 3.86 | | | | | schematic |
+| data common mode (V) | 0.70 to 0.80 | 0.540 | 0.574 | 0.601 | 0.497 | 0.494 | schematic, missed |
+| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 250 | 212 | 219 | 284 | 231 | schematic |
+| bias loop phase margin (deg) | >= 60 | 71.3 | 71.4 | 73.0 | 70.4 | 73.6 | schematic |
+| start-up after the supply ramp (us) | <= 5 | 0.99 | 1.25 | 1.59 | 0.66 | 1.15 | schematic |
+| bandwidth, stretch (MHz) | >= 1000 | 856 | 715 | 809 | 970 | 845 | schematic, missed at every corner |
+| output noise to 1 GHz, stretch (uVrms) | <= 500 | 406 | 423 | 395 | 391 | 486 | schematic, .noise estimate |
+| model bandwidth against transistors (%) | <= 10 | | | | | | not built |
 
-The two mismatch rows give mean plus and minus 3 sigma. signoff judges the upper one against the
-limit; the lower one has the larger magnitude and still meets it. The feedthrough-under-mismatch
-row belongs to this project, not to the specification: a symmetric schematic has no feedthrough,
-so the zero-weight output is also judged with the kit's mismatch drawn on every device.
+The two mismatch rows give mean plus and mean minus 3 sigma, and both sides are held. The
+feedthrough-under-mismatch row belongs to this project, not to the specification: a symmetric
+schematic has no feedthrough, so the zero-weight output is also judged with the kit's mismatch
+drawn on every device.
 
-The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.842 V/V at
--300 mV weight to +0.842 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
+Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
+0.751 (ss_cold) to 0.995 V/V (ff_cold), a spread of 1.33, against 0.62 to 1.22 before the bias
+feed was made accurate (breakdown bench, schematic; doc/crossings.rst has every figure of the
+crossing runs).
+
+The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.869 V/V at
+-300 mV weight to +0.869 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
 signs.
 
 ## Running it
