@@ -29,11 +29,11 @@ XMNF5 pb iref feed1 vss sg13_lv_nmos w=20u l=1u ng=4 $ unit 5 of 8
 XMNF6 pb iref feed1 vss sg13_lv_nmos w=20u l=1u ng=4 $ unit 6 of 8
 XMNF7 pb iref feed1 vss sg13_lv_nmos w=20u l=1u ng=4 $ unit 7 of 8
 XMNF8 pb iref feed1 vss sg13_lv_nmos w=20u l=1u ng=4 $ unit 8 of 8
-XMPB pb pb vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ long L, 1.6% over the 0.25 V of vdd that the copy sees
+XMPB pb pb vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ long L, within 2% over the 0.24 V of vdd that the copy sees
 XMPT rtop pb vdd vdd sg13_lv_pmos w=80u l=2u ng=8 $ as XMPB
 
 * Replica stack
-* The wide diode runs near threshold, so D = Vov - Vx0 is set mostly by RD.
+* The wide diode runs in deep weak inversion, so D = Vov - Vx0 is set mostly by I RD.
 XMD rtop rtop rd vss sg13_lv_nmos w=160u l=0.4u ng=32 $ deep weak inversion at 80 uA, so Vgs - Vt is small beside I RD
 XRD rd rx vss rppd w=2u l=16u b=0 $ 2.1 kohm, D near 0.185 V and Vx0 near 73 mV at tt
 XMR rx vrg vss vss sg13_lv_nmos w=6.25u l=0.4u ng=1 $ one core triode unit, so the bias replica runs at the core's current density

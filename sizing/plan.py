@@ -215,7 +215,7 @@ GROUPS = {
     "feed_cascode": Transistors("tap_bias", "MNF", [units("XMNF", "12345678")],
                                 "as MNC1, 8 units at its current density"),
     "feed_diode": Transistors("tap_bias", "MPB", [["XMPB"]],
-                              "long L, 1.6% over the 0.25 V of vdd that the copy sees"),
+                              "long L, within 2% over the 0.24 V of vdd that the copy sees"),
     "feed_copy": Transistors("tap_bias", "MPT", [["XMPT"]], "as MPB, into the stack top"),
     "diode": Transistors("tap_bias", "MD", [["XMD"]],
                          "deep weak inversion at 80 uA, so Vgs - Vt is small beside I RD"),
