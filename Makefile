@@ -3,16 +3,18 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all deps generated sizing size bench-% prbs test check signoff clean
+DRAWN := tap_core tap_mirror
 
-all: generated sizing test signoff
+.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff clean
+
+all: generated sizing layout test signoff
 
 # Check the machine's tools and install the Python packages into the running python3
 # (a virtual environment's, when one is active), once they are missing
 deps:
 	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT" >&2; exit 1; }
-	@python3 -c "import numpy, scipy, spicelib, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@python3 -c "import numpy, scipy, spicelib, pytest, gdstk, klayout.db" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # Regenerate the decks that scripts type out
 generated: benches/inl.sp benches/prbs7_pwl.inc
@@ -32,8 +34,22 @@ build/sizing/.done: sizing/sweep.py signoff/tap.limits.toml | deps
 size: build/sizing/.done deps
 	python3 -m sizing.size
 
+# Layout of the drawn cells, from the kit's PCells
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py layout/kit.py | deps
+	python3 layout/$*.py $@
+
+# The project's own measurement of LU.b and the wide-line spacings
+rules: layout
+	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
+
+# Layout pictures for the README and the datasheet
+pictures: layout
+	@for cell in $(DRAWN); do python3 layout/picture.py build/gds/$$cell.gds doc/$$cell.png; done
+
 # Run one bench at one corner, for example make bench-ac CORNER=ss_hot
-bench-%: deps
+bench-%: deps layout
 	signoff sim signoff/tap.toml $* --corner $(CORNER)
 
 # Main job: the whole tap on PRBS7 at typical
@@ -42,15 +58,15 @@ prbs: bench-prbs
 test: deps
 	python3 -m pytest -q tests
 
-signoff: deps
+signoff: deps layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
-check: test signoff
+check: test rules signoff
 
 # Every bench at the corners and crossings of crossings/crossings.toml, outside CI
 .PHONY: crossings
 CROSSINGS_OPTIONS ?=
-crossings: deps
+crossings: deps layout
 	python3 crossings/report.py $(CROSSINGS_OPTIONS)
 
 clean:

@@ -86,9 +86,4 @@ XMPR2 g2 d2 vdd vdd sg13_lv_pmos w=80u l=1u ng=8 $ as MPW1
 XCg1 g1 vss cap_cmim w=20u l=20u $ 0.6 pF holds g1 against the cascodes' Cgs
 XCg2 g2 vss cap_cmim w=20u l=20u $ as XCg1
 
-* Estimated wire loads
-XCwpp pp vss cparasitic c=15f
-XCwpn pn vss cparasitic c=15f
-XCwg1 g1 vss cparasitic c=10f
-XCwg2 g2 vss cparasitic c=10f
 .ends tap_core

@@ -56,10 +56,4 @@ XRLN2 midn1 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
 XRLN3 outn midn2 vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
 XRLN4 midn2 vss vss rppd w=4u l=7.3u b=0 $ four units for 0.15% sigma
 
-* Wire loads
-XCWPP pp vss cparasitic c=15f
-XCWPN pn vss cparasitic c=15f
-XCWOUTP outp vss cparasitic c=15f
-XCWOUTN outn vss cparasitic c=15f
-
 .ends tap_mirror

@@ -1,18 +1,60 @@
 #!/usr/bin/env bash
-# Rewrite the converter-2 wiring fault against the current core netlist
+# Rewrite the planted core faults against the current core netlist and layout script
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
-mkdir -p "$work/a/cells" "$work/b/cells"
+trap 'rm -rf "$work"' EXIT
+
+# Write a patch from the files under $work/a and $work/b
+diff_tree() {
+  local file
+  for file in "$@"; do
+    (cd "$work" && diff -u --label "a/$file" --label "b/$file" "a/$file" "b/$file") || true
+  done
+}
+
+# Converter 2's drains swapped, in the schematic and in the layout alike
+mkdir -p "$work/a/cells" "$work/b/cells" "$work/a/layout" "$work/b/layout"
 cp cells/tap_core.spice "$work/a/cells/"
+cp layout/tap_core.py "$work/a/layout/"
 sed -e 's/^\(XMC2a[1-4]\) pn g2 xa2/\1 pp g2 xa2/' \
     -e 's/^\(XMC2b[1-4]\) pp g2 xb2/\1 pn g2 xb2/' cells/tap_core.spice > "$work/b/cells/tap_core.spice"
+sed -e 's/^\(    "2a": ("gp", "g2", \)"pn"/\1"pp"/' \
+    -e 's/^\(    "2b": ("gn", "g2", \)"pp"/\1"pn"/' layout/tap_core.py > "$work/b/layout/tap_core.py"
+cmp -s "$work/a/cells/tap_core.spice" "$work/b/cells/tap_core.spice" && { echo "error: the netlist edit matched nothing" >&2; exit 1; }
+cmp -s "$work/a/layout/tap_core.py" "$work/b/layout/tap_core.py" && { echo "error: the layout edit matched nothing" >&2; exit 1; }
 {
   echo "Deliberate test bug: converter 2's cascode drains land on the same mirror inputs as converter 1's,"
   echo "so the two converters add instead of subtracting and the output no longer follows the weight's sign."
-  echo "signoff applies it to a copy of the project; the product netlist is never changed."
+  echo "The slip is made in the schematic and in the layout script alike, so LVS still matches."
+  echo "signoff applies it to a copy of the project; the product netlist and layout are never changed."
+  echo "Written by tests/faults/make_patch.sh."
   echo
-  (cd "$work" && diff -u --label a/cells/tap_core.spice --label b/cells/tap_core.spice a/cells/tap_core.spice b/cells/tap_core.spice) || true
+  diff_tree cells/tap_core.spice layout/tap_core.py
 } > tests/faults/converter2_drains_swapped.patch
-rm -rf "$work"
 echo "wrote tests/faults/converter2_drains_swapped.patch"
+
+# One converter-2 cascode unit strapped to the wrong mirror input, in the layout alone
+rm -rf "$work/a" "$work/b"
+mkdir -p "$work/a/layout" "$work/b/layout"
+cp layout/tap_core.py "$work/a/layout/"
+python3 - "$work/b/layout/tap_core.py" <<'EOF'
+import sys
+text = open("layout/tap_core.py").read()
+anchor = "                gate, cascode_gate, drain, node = GROUPS[group]\n"
+if text.count(anchor) != 1:
+    sys.exit("error: the layout anchor matched nothing or more than once")
+slip = anchor + ("                if group == \"2a\" and x == columns[4][1]:\n"
+                 "                    drain = \"pp\"\n")
+open(sys.argv[1], "w").write(text.replace(anchor, slip))
+EOF
+{
+  echo "Deliberate test bug: the drain strap of the first converter-2 unit on the data p side (a 2a column)"
+  echo "is stacked on to the pp bus instead of pn, so one cascode of four feeds the wrong mirror input."
+  echo "Only the layout script changes, so LVS no longer matches the schematic."
+  echo "signoff applies it to a copy of the project; the product layout is never changed."
+  echo "Written by tests/faults/make_patch.sh."
+  echo
+  diff_tree layout/tap_core.py
+} > tests/faults/cascode_strap_to_pp.patch
+echo "wrote tests/faults/cascode_strap_to_pp.patch"
