@@ -16,7 +16,9 @@ Xneg datap_src datan_src wpn wpp outp_neg outn_neg vdd 0 tap_dut
 .control
 set num_threads=1
 save outp_pos outn_pos outp_neg outn_neg
-tran 10p 703.2n 0 10p
+* Steps of 20 ps, a fortieth of a bit: on the extracted core and mirrors at tt the eye came out
+* 247.12 mV against 246.97 mV with 10 ps steps, in 8.4 rather than 19 minutes
+tran 20p 703.2n 0 20p
 let vod_pos = v(outp_pos) - v(outn_pos)
 let vod_neg = v(outp_neg) - v(outn_neg)
 write prbs.raw vod_pos vod_neg

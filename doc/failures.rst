@@ -133,3 +133,32 @@ was run with the breakdown bench over the twelve conditions of ``crossings/cross
 
 The shipped design keeps L = 0.4 um: vcm 0.494 (ff_hot) to 0.601 V (ss_cold), with every binding
 row met. The row stays in signoff/pending with this figure.
+
+Gate contact pad too close to the drain strips
+----------------------------------------------
+The first test unit of the layout put a 0.4 um Metal1 pad under the gate bar's via, which came
+0.13 um from the source and drain strips (M1.b, 0.18 um). Metal1 pads now take only the via's end
+enclosure (0.29 um) and sit on a strip or a bar, and the 0.4 um pad is kept for Metal2 to Metal5,
+where it meets the minimum area of a lone via.
+
+Degeneration resistor contacted off its head
+--------------------------------------------
+The first drawn core stacked the east end of the rotated degeneration resistor 0.56 um off its
+Metal1 head, which left a lone Metal1 pad (M1.d, minimum area 0.09 um2) and an open s2 end. A
+PCell turned by 90 degrees maps its head at y into x = -y, and the sign had been taken the wrong
+way. Both ends are now placed from the turned head coordinates.
+
+Data pair with unequal wiring
+-----------------------------
+The first drawn core put the gn bus 0.8 um from the xa1 bus, and gp had no neighbour below it.
+Extraction gave 26.6 fF on gp and 29.4 fF on gn. A vss line on each side of the pair equalised
+them (35.2 and 34.4 fF) but added 8 fF to each, about 0.7% of gain through the input divider.
+The pair now sits 1.6 um clear of the other buses without shields, for 26.0 and 26.2 fF.
+
+Mirror pair tracks side by side
+-------------------------------
+The first drawn mirror ran pp and pn on neighbouring Metal4 tracks over the PMOS rows, which put
+8.6 fF between them. Because the two move in antiphase, that charge counts twice, and the mirror
+bench's bandwidth fell to 1039 MHz (tt, extracted). The tracks are now grouped by phase (outn,
+pp, diodep on one side and dioden, pn, outp on the other), which leaves 1.2 fF between pp and pn
+and 2.0 fF between outp and outn, and 1086 MHz.
