@@ -198,3 +198,72 @@ power at 4.1 to 4.5 mW.
      - Three attempts are recorded in doc/failures.rst, and the row stays in signoff/pending
        with its best figure.
      - ``data_common_mode`` row.
+
+Layout
+------
+
+tap_core and tap_mirror are drawn by ``layout/tap_core.py`` and ``layout/tap_mirror.py`` from the
+kit's PCells, and every whole-tap bench of ``signoff/tap.toml`` simulates their C-only extraction
+with tap_input and tap_bias as schematics. Figures below come from ``signoff run
+signoff/tap.toml`` and ``signoff run signoff/drawn.toml`` on commit a94c44a, and the wiring
+capacitances from ``signoff extract signoff/drawn.toml`` on the same layouts. signoff labels the
+rows "met on the schematic" there, because two blocks stay schematic.
+
+R2, pp capacitance. The extraction adds 42.6 fF of wiring to pp in the core (the cascode drain
+strips and the pp bus across the array) and 61.4 fF in the mirror, of which 22 fF couples to
+diodep, which carries nearly the same signal. The mirror's tracks are grouped by phase, so pp
+and pn share only 1.2 fF. The drawn.toml row on tap_mirror gives a pp pole of 1722 MHz at ss_hot
+(1888 MHz at tt) with the bench's 100 fF of core drains, against the plan's 1.5 GHz, and the tap's
+bandwidth is 689 MHz at ss_hot against 715 MHz on the schematic with estimated loads.
+
+R3, unit matching. Each matched group is common-centroid with a dummy at each end of its row. The
+16 triode units and the 16 cascode units stand in columns in the order 1a 2b 1b 2a 2a 1b 2b 1a,
+twice, so each converter and each data side has its centroid in the middle of the array, with a
+replica stack at each end beside the units it copies. The tails are four rows in ABBA and BAAB
+order, the weight pair is ABBA, and the 32 mirror units stand in four rows in which every device
+has two units, mirrored about the middle. The offset with the kit's mismatch on the extracted
+cells is 7.7 mV at 3 sigma (30 samples at tt), against 7.4 mV on the schematic.
+
+S1, weight-path symmetry. The weight path is mirrored about the middle of the core: PMOS rows
+MPR1 MPW1 MPW2 MPR2, g1 and d1 trunks on the west side and g2 and d2 on the east, and the two
+decoupling capacitors at mirrored places. Extraction gives g1 and g2 93.7 and 93.8 fF, d1 and d2
+64.4 and 64.1 fF, wp and wn 22.5 and 22.6 fF, gp and gn 26.0 and 26.2 fF, and pp and pn 42.6 and
+42.7 fF in the core. The feedthrough is -60.1 dB at worst (ff_hot) without mismatch, and the
+feedthrough under mismatch is -3.6 to +3.8% FS at 3 sigma, against 5%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Run that covers it
+   * - G6
+     - Once the core is drawn, every bench simulates its extraction, so the planted fault that
+       edits ``cells/tap_core.spice`` alone is no longer seen, and a fault in a layout script
+       changes nothing unless the GDS is built again.
+     - blocking
+     - The converter-2 fault patches the schematic and the layout script together, with
+       ``build = "make layout"``, so LVS matches and the feedthrough row fails on the extracted
+       netlist. A second fault, in ``signoff/drawn.toml``, straps one converter-2 cascode unit to
+       pp in the layout alone, and LVS fails. ``tests/faults/make_patch.sh`` writes both patches,
+       and CI checks that they are current.
+     - faults check of ``signoff run`` on both configurations.
+   * - G7
+     - Extraction costs gain and bandwidth, so a schematic at the bare limits would miss them.
+     - serious
+     - The schematic aims were 0.75 V/V at ff_hot and 700 MHz at ss_hot (0.795 and 715 MHz were
+       reached). Extracted, the worst gain is 0.744 V/V (ss_cold) and 0.788 at ff_hot, and the
+       bandwidth 689 MHz at ss_hot, so every row keeps its margin.
+     - ``ac`` at every corner of ``signoff/tap.toml``.
+   * - G8
+     - The kit's deck passes an N+ row tied at one end, which LU.b does not allow.
+     - serious
+     - ``layout/rules.py`` measures LU.b (the worst distance from any part of an N+ area to a
+       substrate tie) and the wide-line spacings of Metal1 to Metal5 and TopMetal2 on each built
+       GDS. Its pytest cases draw a passing and a failing layout for each rule, among them a
+       60 um row tied at one end.
+     - ``make rules`` in CI (10.8 um worst LU.b distance in tap_core, no N+ outside a well in
+       tap_mirror) and ``tests/test_rules.py``.

@@ -30,6 +30,8 @@ class Core:
         self.cell = gdstk.Cell("tap_core")
         self.triode = Mos("nmos", 6.25, 0.4, 1, "top")
         self.cascode = Mos("nmos", 48, 0.5, 4, "top")
+
+        # End dummies are one finger of the unit they stand beside, every terminal on a rail
         self.triode_dummy = self.triode
         self.cascode_dummy = Mos("nmos", 12, 0.5, 1, "top")
         self.weight = Mos("nmos", 10, 1, 8, "bottom")
@@ -50,10 +52,6 @@ class Core:
         self.edge = (self.trunk["vss"] - 0.6, self.trunk["vss_e"] + 0.6)
         self.spans = {}
 
-    def mirror(self, x, width):
-        """x of a unit placed mirror-wise to one at x."""
-        return self.width - x - width
-
     def reach(self, net, y):
         """Note that a trunk must reach height y."""
         low, high = self.spans.get(net, (y, y))
@@ -67,11 +65,11 @@ class Core:
             x0 = min(x0, self.trunk[net] - 0.2)
             via(self.cell, 3, self.trunk[net], y)
             self.reach(net, y)
-        east = {"s1": "s2", "g1": "g2", "d1": "d2"}.get(net)
         line(self.cell, "Metal4", x0, y, x1, y)
 
-    def bus_east(self, net, y, x0=None):
-        x0 = 0 if x0 is None else x0
+    def bus_east(self, net, y):
+        """Draw a Metal4 bus across the array, joined to its trunk on the east side."""
+        x0 = 0
         x1 = self.trunk[net] + 0.2
         via(self.cell, 3, self.trunk[net], y)
         self.reach(net, y)
@@ -84,7 +82,7 @@ class Core:
             via(self.cell, 3, self.trunk[name], y)
             self.reach(name, y)
 
-    def ground(self, y, x0=None, x1=None):
+    def ground(self, y):
         """Draw a substrate tie row at height y, tied to both vss trunks."""
         tie(self.cell, self.edge[0] + 0.3, self.edge[1] - 0.3, y, "p")
         for name in ("vss", "vss_e"):

@@ -13,8 +13,9 @@ drives the triode gates, and the weight sets the triode drain-source voltage of 
 through a replica feedback attenuator, so the difference of the two converters' currents is
 proportional to data times weight.
 
-Every analog block is hand-written SPICE on the kit's devices. The layout, the behavioural model
-and the datasheet are not done yet (see Open items).
+Every analog block is hand-written SPICE on the kit's devices. tap_core and tap_mirror are drawn
+from the kit's PCells by short gdstk scripts, and every whole-tap bench simulates their C-only
+extraction. The behavioural model and the datasheet are not done yet (see Open items).
 
 ## Block diagram
 
@@ -93,6 +94,33 @@ The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0
 -300 mV weight to +0.869 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
 signs.
 
+## Layout
+
+`make layout` draws tap_core and tap_mirror into `build/gds/` (never committed). Each cell has one
+script in `layout/`, and `layout/kit.py` holds the few helpers they share. Every device is the
+kit's own PCell, made through KLayout's Python module one at a time, and every wire is an
+explicit shape: Metal1 runs vertically on the device strips, Metal2 straps join the strips of one
+net, Metal3 drops and Metal4 buses run over the rows, and Metal3 trunks at the sides join the
+sections. tap_input and tap_bias stay schematic.
+
+| Cell | Size | Rows |
+|---|---|---|
+| tap_core | 97 x 76 um | four tail rows (ABBA, BAAB, BAAB, ABBA), the weight pair (ABBA) with RS below it, the four weight-path PMOS in one well, then the triode and cascode columns in the order 1a 2b 1b 2a 2a 1b 2b 1a twice with a replica stack at each end; the two g1/g2 capacitors lie over the tails |
+| tap_mirror | 51 x 33 um | four PMOS rows of eight units plus dummies, each device with two units a row, the gate resistors beside the well, and the ten load units (P N N P P N N P between dummies) below |
+
+Every matched row has a dummy at each end, every NMOS row has a substrate tie row beside it and
+every PMOS row an n-well tie. Each pair of nets (gp/gn, g1/g2, pp/pn, outp/outn, wp/wn) is routed
+mirror-wise, and the extracted pairs differ by at most 1% in the core. `signoff/drawn.toml`
+(kind analog) checks DRC, LVS and extraction of both cells, with one block row on each: the
+core's transconductance at full weight (`benches/core.sp`) and the mirror's pp pole
+(`benches/mirror.sp`). `make rules` runs `layout/rules.py`, the project's own measurement of LU.b
+and of the wide-line spacings, on both cells. `make pictures` draws the two pictures below with
+`layout/picture.py`.
+
+![tap_core layout](doc/tap_core.png)
+
+![tap_mirror layout](doc/tap_mirror.png)
+
 ## Running it
 
 You need the `signoff` command, which is the project's sign-off tool, ngspice 45, the ihp-sg13g2
@@ -116,7 +144,7 @@ Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner, `ma
 builds the gm/ID tables and prints the device sizes, `make generated` rewrites the decks that
 scripts type out (`benches/inl.sp`, `benches/prbs7_pwl.inc`), and `make crossings` runs every
 bench at the five corners and seven crossings of `crossings/crossings.toml` and writes
-`doc/crossings.rst` (about 15 minutes on 8 cores, outside CI). `.ci/run` installs what it needs,
+`doc/crossings.rst` (about 30 minutes on 8 cores, outside CI). `.ci/run` installs what it needs,
 checks that the generated decks are current, builds the tables and runs `make check`.
 
 ## Layout of the repository
@@ -129,8 +157,9 @@ checks that the generated decks are current, builds the tables and runs `make ch
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
 | signoff/ | the configuration, the locked limits and the open items |
 | crossings/ | the configuration of the crossing runs and the script that writes doc/crossings.rst |
-| tests/ | pytest cases, their ngspice decks in tests/cases, and the planted fault in tests/faults |
-| doc/ | the design review, the design failures and the crossing figures |
+| layout/ | the layout scripts of tap_core and tap_mirror, their shared helpers, the rule script and the picture script |
+| tests/ | pytest cases, their ngspice decks and drawn rule cases in tests/cases, and the planted faults in tests/faults |
+| doc/ | the design review, the design failures, the crossing figures and the layout pictures |
 
 ## Measurements
 
@@ -158,9 +187,8 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the data common-mode row, the behavioural model and its agreement row,
-the layouts of tap_core and tap_mirror with their extraction and analog configuration, the
-project's own rule script, the layout and model faults, and the datasheet.
+At this commit those are the data common-mode row at the corners and the crossings, the
+behavioural model and its agreement row, the model fault, and the datasheet.
 
 The data common mode settles at 0.494 V (ff_hot) to 0.601 V (ss_cold) rather than the 0.70 to
 0.80 V of its row. vcm is the triode threshold plus its overdrive, the threshold alone moves
