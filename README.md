@@ -56,29 +56,46 @@ each output with 200 fF for the other taps and the slicer.
 
 ## Results
 
-All figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` in a clean clone of
-commit e48ea94: schematic simulations with the kit's junction areas and estimated wire loads, at
-the five corners of the specification. None is from an extracted layout or from the model yet, so
-the rows that the specification judges after extraction (gain, bandwidth, feedthrough) are met
-here on the schematic only.
+The figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` in a clean clone of
+commit 7a39b40. Every whole-tap bench simulates tap_core and tap_mirror on their C-only extraction
+(Magic, through signoff) and tap_input and tap_bias as schematics with the kit's junction areas
+and an estimated wire load, at the five corners of the specification. signoff prints these rows
+as "met on the schematic", because two blocks are not drawn. No figure comes from the model yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.869 | 0.758 | 0.751 | 0.995 | 0.795 | schematic |
-| -3 dB bandwidth at full weight (MHz) | >= 600 | 856 | 715 | 809 | 970 | 845 | schematic |
-| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.44 | 0.37 | 0.16 | 0.68 | 0.36 | schematic |
-| weight INL (% FS) | <= 3 | 1.99 | 1.71 | 0.88 | 2.11 | 1.42 | schematic |
-| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -209 | -199 | -207 | -192 | -193 | schematic, no mismatch |
-| feedthrough under mismatch, 3 sigma (% FS) | -5 to 5 | 3.8 / -4.5 | | | | | schematic, 30 samples at tt |
-| output offset, 3 sigma (mV) | -15 to 15 | 7.4 / -7.4 | | | | | schematic, 30 samples at tt |
-| power (mW) | <= 5 | 3.86 | | | | | schematic |
-| data common mode (V) | 0.70 to 0.80 | 0.540 | 0.574 | 0.601 | 0.497 | 0.494 | schematic, missed |
-| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 250 | 212 | 219 | 284 | 231 | schematic |
-| bias loop phase margin (deg) | >= 60 | 71.3 | 71.4 | 73.0 | 70.4 | 73.6 | schematic |
-| start-up after the supply ramp (us) | <= 5 | 0.99 | 1.25 | 1.59 | 0.66 | 1.15 | schematic |
-| bandwidth, stretch (MHz) | >= 1000 | 856 | 715 | 809 | 970 | 845 | schematic, missed at every corner |
-| output noise to 1 GHz, stretch (uVrms) | <= 500 | 406 | 423 | 395 | 391 | 486 | schematic, .noise estimate |
+| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.860 | 0.751 | 0.744 | 0.985 | 0.788 | extracted core and mirror |
+| -3 dB bandwidth at full weight (MHz) | >= 600 | 822 | 689 | 780 | 928 | 817 | extracted core and mirror |
+| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.44 | 0.38 | 0.17 | 0.68 | 0.36 | extracted core and mirror |
+| weight INL (% FS) | <= 3 | 1.99 | 1.71 | 0.88 | 2.10 | 1.41 | extracted core and mirror |
+| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -62.5 | -60.3 | -61.8 | -64.2 | -60.1 | extracted core and mirror, no mismatch |
+| feedthrough under mismatch, 3 sigma (% FS) | -5 to 5 | 3.8 / -3.6 | | | | | extracted core and mirror, 30 samples at tt |
+| output offset, 3 sigma (mV) | -15 to 15 | 7.7 / -6.2 | | | | | extracted core and mirror, 30 samples at tt |
+| power (mW) | <= 5 | 3.86 | | | | | extracted core and mirror |
+| data common mode (V) | 0.70 to 0.80 | 0.540 | 0.574 | 0.601 | 0.497 | 0.494 | schematic bias cell, missed |
+| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 247 | 208 | 216 | 281 | 229 | extracted core and mirror |
+| bias loop phase margin (deg) | >= 60 | 71.4 | 71.5 | 73.1 | 70.5 | 73.6 | schematic bias cell |
+| start-up after the supply ramp (us) | <= 5 | 0.98 | 1.24 | 1.59 | 0.65 | 1.14 | extracted core and mirror |
+| bandwidth, stretch (MHz) | >= 1000 | 822 | 689 | 780 | 928 | 817 | extracted, missed at every corner |
+| output noise to 1 GHz, stretch (uVrms) | <= 500 | 404 | 421 | 393 | 389 | 484 | extracted core and mirror, .noise estimate |
 | model bandwidth against transistors (%) | <= 10 | | | | | | not built |
+
+The three rows that the specification judges after extraction, beside their figures on the
+schematic with estimated wire loads (`.ci/run` on commit e48ea94):
+
+| Corner | Gain, schematic | Gain, extracted | Bandwidth, schematic (MHz) | Bandwidth, extracted (MHz) | Feedthrough, schematic (dB) | Feedthrough, extracted (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.869 | 0.860 | 856 | 822 | -209 | -62.5 |
+| ss_hot | 0.758 | 0.751 | 715 | 689 | -199 | -60.3 |
+| ss_cold | 0.751 | 0.744 | 809 | 780 | -207 | -61.8 |
+| ff_cold | 0.995 | 0.985 | 970 | 928 | -192 | -64.2 |
+| ff_hot | 0.795 | 0.788 | 845 | 817 | -193 | -60.1 |
+
+The drawn cells alone, from `signoff run signoff/drawn.toml` in the same clean clone: both pass
+the kit's DRC with zero errors and match in LVS, the core's transconductance at full weight is
+1.77 mS at ss_hot (at least 1.68) and the mirror's pp pole 1722 MHz at ss_hot (at least 1500),
+both extracted. `layout/rules.py` finds the worst LU.b distance at 10.8 um in tap_core (at most
+20 um) and no N+ area outside a well in tap_mirror, and no wide-line spacing under its rule.
 
 The two mismatch rows give mean plus and mean minus 3 sigma, and both sides are held. The
 feedthrough-under-mismatch row belongs to this project, not to the specification: a symmetric
@@ -86,13 +103,14 @@ schematic has no feedthrough, so the zero-weight output is also judged with the 
 drawn on every device.
 
 Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
-0.751 (ss_cold) to 0.995 V/V (ff_cold), a spread of 1.33, against 0.62 to 1.22 before the bias
-feed was made accurate (breakdown bench, schematic; doc/crossings.rst has every figure of the
-crossing runs).
+0.744 (ss_cold) to 0.985 V/V (ff_cold), a spread of 1.33, on the extracted core and mirror
+(`make crossings` on commit 9420ca1, doc/crossings.rst), against 0.62 to 1.22 on the schematic
+before the bias feed was made accurate. There the bandwidth is at least 681 MHz (ss_bcs_hot),
+the INL at most 2.77% FS (ss_bcs_cold) and the eye at least 208 mV (ss_hot).
 
-The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.869 V/V at
--300 mV weight to +0.869 V/V at +300 mV (`inl` bench, tt), and the eye is open at both weight
-signs.
+The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.860 V/V at
+-300 mV weight to +0.860 V/V at +300 mV (`inl` bench, tt, extracted core and mirror), and the eye
+is open at both weight signs.
 
 ## Layout
 
