@@ -122,18 +122,25 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 3)
 
 
-def tie(cell, x0, x1, y, kind, height=0.5):
-    """Draw a substrate (p) or well (n) tie row from x0 to x1 centred at y, with Metal1 on top."""
-    y0, y1 = y - height / 2, y + height / 2
-    rect(cell, "Activ", x0, y0, x1, y1)
+def tie(cell, start, end, at, kind, width=0.5, vertical=False):
+    """Draw a substrate (p) or well (n) tie row from start to end, centred at at, with Metal1 on
+    top; a vertical tie runs along y."""
+    def box(layer, low, high, grow=0.0, band=None):
+        half = width / 2 if band is None else band
+        if vertical:
+            rect(cell, layer, at - half - grow, low - grow, at + half + grow, high + grow)
+        else:
+            rect(cell, layer, low - grow, at - half - grow, high + grow, at + half + grow)
+
+    box("Activ", start, end)
     if kind == "p":
-        rect(cell, "pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    count = int((x1 - x0 - 0.14 - CONT) // 0.36) + 1
-    start = (x0 + x1) / 2 - (count - 1) * 0.36 / 2
+        box("pSD", start, end, grow=0.03)
+    count = int((end - start - 0.14 - CONT) // 0.36) + 1
+    first = (start + end) / 2 - (count - 1) * 0.36 / 2
     for i in range(count):
-        cx = start + i * 0.36
-        rect(cell, "Cont", cx - CONT / 2, y - CONT / 2, cx + CONT / 2, y + CONT / 2)
-    rect(cell, "Metal1", x0, y - 0.15, x1, y + 0.15)
+        centre = first + i * 0.36
+        box("Cont", centre - CONT / 2, centre + CONT / 2, band=CONT / 2)
+    box("Metal1", start, end, band=0.15)
 
 
 class Mos:

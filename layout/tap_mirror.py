@@ -79,20 +79,6 @@ def heads(cell):
     return [((b[0] + b[2]) / 2, (b[1] + b[3]) / 2) for b in (low, high)]
 
 
-def tie_column(cell, x, y0, y1, kind, width=0.5):
-    """Vertical counterpart of kit.tie."""
-    x0, x1 = x - width / 2, x + width / 2
-    kit.rect(cell, "Activ", x0, y0, x1, y1)
-    if kind == "p":
-        kit.rect(cell, "pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
-    count = int((y1 - y0 - 0.14 - kit.CONT) // 0.36) + 1
-    start = (y0 + y1) / 2 - (count - 1) * 0.36 / 2
-    for i in range(count):
-        cy = start + i * 0.36
-        kit.rect(cell, "Cont", x - kit.CONT / 2, cy - kit.CONT / 2, x + kit.CONT / 2, cy + kit.CONT / 2)
-    kit.rect(cell, "Metal1", x - 0.15, y0, x + 0.15, y1)
-
-
 def build():
     top = gdstk.Cell("tap_mirror")
     mos = kit.Mos("pmos", 13, 0.45, 4, gate="top")
@@ -257,7 +243,7 @@ def build():
     for y in (RING_BOTTOM, RING_TOP):
         kit.tie(top, -RING_X - 0.25, RING_X + 0.25, y, "p")
     for x in (-RING_X, RING_X):
-        tie_column(top, x, RING_BOTTOM + 0.25, RING_TOP - 0.25, "p")
+        kit.tie(top, RING_BOTTOM + 0.25, RING_TOP - 0.25, x, "p", vertical=True)
         kit.rect(top, "Metal1", x - 0.15, RING_BOTTOM, x + 0.15, RING_TOP)
     kit.tie(top, -RING_X + 0.25, RING_X - 0.25, SPLIT_Y, "p")
     kit.rect(top, "Metal1", -RING_X, SPLIT_Y - 0.15, RING_X, SPLIT_Y + 0.15)
