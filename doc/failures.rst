@@ -151,14 +151,17 @@ way. Both ends are now placed from the turned head coordinates.
 Data pair with unequal wiring
 -----------------------------
 The first drawn core put the gn bus 0.8 um from the xa1 bus, and gp had no neighbour below it.
-Extraction gave 26.6 fF on gp and 29.4 fF on gn. A vss line on each side of the pair equalised
+``signoff extract`` on that uncommitted layout gave 26.6 fF of extracted wiring on gp and 29.4 fF
+on gn. A vss line on each side of the pair equalised
 them (35.2 and 34.4 fF) but added 8 fF to each, about 0.7% of gain through the input divider.
-The pair now sits 1.6 um clear of the other buses without shields, for 26.0 and 26.2 fF.
+The pair now sits 1.6 um clear of the other buses without shields, for 26.0 and 26.2 fF
+(extracted, the layout of commit a94c44a).
 
 Mirror pair tracks side by side
 -------------------------------
 The first drawn mirror ran pp and pn on neighbouring Metal4 tracks over the PMOS rows, which put
 8.6 fF between them. Because the two move in antiphase, that charge counts twice, and the mirror
-bench's bandwidth fell to 1039 MHz (tt, extracted). The tracks are now grouped by phase (outn,
-pp, diodep on one side and dioden, pn, outp on the other), which leaves 1.2 fF between pp and pn
-and 2.0 fF between outp and outn, and 1086 MHz.
+bench's bandwidth fell to 1039 MHz (``signoff sim`` at tt on the extraction of that uncommitted
+layout). The tracks are now grouped by phase (outn, pp, diodep on one side and dioden, pn, outp
+on the other), which leaves 1.2 fF between pp and pn and 2.0 fF between outp and outn, and
+1086 MHz (the same bench on the extraction of the layout of commit a94c44a).
