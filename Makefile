@@ -3,7 +3,9 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-DRAWN := tap_core tap_mirror
+# Every leaf cell with a layout script is drawn; the top cell tap is assembled from them
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/tap_*.py))))
+ASSEMBLY := $(if $(wildcard layout/tap.py),tap)
 
 .PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed datasheet clean
 
@@ -31,22 +33,26 @@ sizing: build/sizing/.done
 build/sizing/.done: sizing/sweep.py signoff/tap.limits.toml | deps
 	python3 -m sizing.sweep
 
-size: build/sizing/.done deps
-	python3 -m sizing.size
+# The drawn cells' port capacitance comes from their extraction
+size: build/sizing/.done deps layout
+	signoff extract signoff/tap.toml $(DRAWN)
+	python3 -m sizing.size --extracted $(DRAWN:%=build/extracted/%.spice)
 
 # Layout of the drawn cells, from the kit's PCells
-layout: $(DRAWN:%=build/gds/%.gds)
+layout: $(DRAWN:%=build/gds/%.gds) $(ASSEMBLY:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.py layout/kit.py | deps
 	python3 layout/$*.py $@
 
+build/gds/tap.gds: $(DRAWN:%=build/gds/%.gds)
+
 # The project's own measurement of LU.b and the wide-line spacings
 rules: layout
-	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds)
+	python3 layout/rules.py $(DRAWN:%=build/gds/%.gds) $(ASSEMBLY:%=build/gds/%.gds)
 
 # Layout pictures for the README and the datasheet
 pictures: layout
-	@for cell in $(DRAWN); do python3 layout/picture.py build/gds/$$cell.gds doc/$$cell.png; done
+	@for cell in $(DRAWN) $(ASSEMBLY); do python3 layout/picture.py build/gds/$$cell.gds doc/$$cell.png; done
 
 # Run one bench at one corner, for example make bench-ac CORNER=ss_hot
 bench-%: deps layout

@@ -132,7 +132,10 @@ was run with the breakdown bench over the twelve conditions of ``crossings/cross
    from the core's at ss_bcs_cold, INL 14% FS there, bandwidth 362 MHz at ss_hot).
 
 The shipped design keeps L = 0.4 um: vcm 0.494 (ff_hot) to 0.601 V (ss_cold), with every binding
-row met. The row stays in signoff/pending with this figure.
+row met. Each attempt has a record of its own under doc/attempts/ (``data_common_mode_overdrive``,
+``data_common_mode_short_triode`` and ``data_common_mode_short_triode_overdrive``), which the
+locked row names as out of reach. The row stays in signoff/pending with this figure, and a
+release prints it as unmet.
 
 Gate contact pad too close to the drain strips
 ----------------------------------------------

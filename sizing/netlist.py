@@ -140,14 +140,46 @@ def network(netlist, cell, names, ends):
     return float(voltages[kept.index(index[ends[0]])])
 
 
-def wire_loads(netlist):
-    """Estimated wire capacitance on each net, summed over the cells."""
+def wire_loads(netlist, extracted=()):
+    """Wire capacitance on each net, summed over the cells: the estimated wire loads of the
+    schematic cells and, for each drawn cell, every extracted capacitor on one of its ports."""
     loads = {}
     for instances in netlist.values():
         for entry in instances.values():
             if entry["model"] == "cparasitic":
                 net = entry["nodes"][0]
                 loads[net.lower()] = loads.get(net.lower(), 0.0) + entry["params"]["c"]
+    for path in extracted:
+        for net, value in extracted_loads(path).items():
+            loads[net] = loads.get(net, 0.0) + value
+    return loads
+
+
+def extracted_loads(path):
+    """Extracted capacitance on each port of a drawn cell, coupling capacitors counted to ground."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"extracted netlist {path} is missing")
+    ports, loads, inside = None, {}, False
+    for line_number, text in read_lines(path):
+        tokens = text.split()
+        head = tokens[0].lower()
+        if head == ".subckt":
+            ports, inside = [token.lower() for token in tokens[2:]], True
+            continue
+        if head == ".ends":
+            inside = False
+            continue
+        if not inside or head[0] != "c":
+            continue
+        if len(tokens) < 4:
+            raise SizingError(f"{path.name}:{line_number}: cannot read the capacitor {text!r}")
+        value = number(tokens[3], f"{path.name}:{line_number}")
+        for node in {tokens[1].lower(), tokens[2].lower()}:
+            if node in ports:
+                loads[node] = loads.get(node, 0.0) + value
+    if ports is None:
+        raise SizingError(f"{path} holds no subcircuit")
     return loads
 
 

@@ -50,6 +50,8 @@ def read_limits():
 def main(argv):
     parser = argparse.ArgumentParser(description="Size the tap from the gm/ID tables and check it at every corner.")
     parser.add_argument("--tables", type=Path, help=f"table directory (default {lut.TABLES.relative_to(ROOT)})")
+    parser.add_argument("--extracted", type=Path, nargs="*", default=[],
+                        help="extracted netlists of the drawn cells, whose port capacitance replaces the wire loads")
     arguments = parser.parse_args(argv)
     if arguments.tables:
         use_tables(arguments.tables)
@@ -59,11 +61,15 @@ def main(argv):
         shown = location.relative_to(ROOT) if location.is_relative_to(ROOT) else location
         print(f"Sizing from {shown} at {NOMINAL}, checked at {', '.join(corners)}\n", flush=True)
 
-        print("reading the drawn cells", flush=True)
+        print("reading the cells", flush=True)
         netlist = {cell: read_cell(cell) for cell in ("tap_input", "tap_core", "tap_bias", "tap_mirror")}
         devices = build(netlist, GROUPS)
         check_coverage(netlist, devices)
-        wires = wire_loads(netlist)
+        for path in arguments.extracted:
+            print(f"reading the port capacitance of {path}", flush=True)
+        wires = wire_loads(netlist, arguments.extracted)
+        print("wire loads fF: " + ", ".join(f"{net} {wires.get(net, 0.0) * 1e15:.1f}" for net in ("gp", "pp", "outp")),
+              flush=True)
 
         print("solving the operating point at every corner", flush=True)
         ops = {name: solve(devices, corner, wires) for name, corner in corners.items()}
