@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(sort $(basename $(notdir $(wildcard layout/tap_*.py))))
 ASSEMBLY := $(if $(wildcard layout/tap.py),tap)
 
-.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed datasheet clean
+.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed datasheet rejection clean
 
 all: generated sizing layout test signoff
 
@@ -74,6 +74,12 @@ DATASHEET_OPTIONS ?=
 datasheet: deps layout
 	python3 -m datasheet --model build/signoff/tap/spec/model/tt/model.json --model build/signoff/tap/spec/model/ss_hot/model.json $(DATASHEET_OPTIONS)
 	python3 datasheet/published.py
+
+# Supply and data common-mode rejection of the whole tap, printed for the datasheet:
+# the five corners without mismatch, then 30 fixed-seed mismatch samples at tt
+rejection: deps layout
+	signoff sim signoff/tap.toml psrr cmrr --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --out build/rejection/corners
+	signoff sim signoff/tap.toml psrr cmrr --corner tt --samples 30 --out build/rejection/mismatch
 
 # Speed of the behavioural model: 10^6 bits of PRBS7 through the three-tap equalizer
 model-speed: deps

@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
-SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (36, 0), (126, 0)}
+SHOWN = {(1, 0), (5, 0), (14, 0), (31, 0), (8, 0), (10, 0), (30, 0), (50, 0), (66, 0), (67, 0), (36, 0), (126, 0)}
 CAPTION = (1000, 0)
 WIDTH = 1200
 

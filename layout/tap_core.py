@@ -286,10 +286,22 @@ class Core:
         top = self.tails(0.0)
         top = self.weights(top + 7.4 + 0.6)
         top = self.mirrors(top + 1.2)
+        well_tie = top - 0.6
         top = self.array(top + 1.9)
         label(self.cell, "Metal1", "vss", self.width / 2, -0.9)
         self.trunks()
+        self.supply_pads(well_tie, top)
         return self.cell
+
+    # Supply pads for the assembly, on the mirrors' well tie and the top substrate tie
+    def supply_pads(self, vdd_y, vss_y):
+        # The vdd pads sit 17.5 um either side of the centre, under the mirror's own
+        offset = 17.5
+        for net, x, y in (("vdd", self.width / 2 - offset, vdd_y), ("vdd", self.width / 2 + offset, vdd_y),
+                          ("vss", self.width / 2, vss_y)):
+            stack(self.cell, 1, 4, x, y, columns=3)
+            rect(self.cell, "Metal4", x - 0.6, y - 0.3, x + 0.6, y + 0.3)
+            label(self.cell, "Metal4", net, x, y)
 
     def trunks(self):
         for net, (low, high) in self.spans.items():

@@ -53,6 +53,7 @@ SPLIT_Y = -2.1
 GATE_RES_X = -24.0
 GATE_RES_Y = 8.3
 GATE_RES_PITCH = 3.72
+SUPPLY_X = 17.5
 
 
 def riser_x(net):
@@ -249,7 +250,19 @@ def build():
     kit.rect(top, "Metal1", -RING_X, SPLIT_Y - 0.15, RING_X, SPLIT_Y + 0.15)
     kit.label(top, "Metal1", "vss", 0, RING_BOTTOM)
 
+    print("adding the supply pads")
+    supply_pads(top, tie_rows[2])
     return top
+
+
+def supply_pads(top, vdd_y):
+    """Metal4 pads for the assembly: vdd on a well tie between the rows, where no bus runs, and vss
+    on the ring above the rows and below the loads."""
+    for net, x, y in (("vdd", -SUPPLY_X, vdd_y), ("vdd", SUPPLY_X, vdd_y), ("vss", 0, RING_TOP),
+                      ("vss", 0, RING_BOTTOM)):
+        kit.stack(top, 1, 4, x, y, columns=3)
+        kit.rect(top, "Metal4", x - 0.6, y - 0.3, x + 0.6, y + 0.3)
+        kit.label(top, "Metal4", net, x, y)
 
 
 def main():

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Rewrite the planted core faults against the current core netlist and layout script
+# Rewrite the planted faults against the current netlists and layout scripts
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 work=$(mktemp -d)
@@ -59,19 +59,23 @@ EOF
 } > tests/faults/cascode_strap_to_pp.patch
 echo "wrote tests/faults/cascode_strap_to_pp.patch"
 
-# One coupling capacitor drawn a tenth of its size, in the input network, which stays schematic
+# One coupling capacitor drawn a tenth of its width, in the schematic and in the layout alike
 rm -rf "$work/a" "$work/b"
-mkdir -p "$work/a/cells" "$work/b/cells"
+mkdir -p "$work/a/cells" "$work/b/cells" "$work/a/layout" "$work/b/layout"
 cp cells/tap_input.spice "$work/a/cells/"
-sed -e 's/^\(XCinp dinp gp cap_cmim\) w=25.8u l=25.8u/\1 w=2.58u l=25.8u/' cells/tap_input.spice > "$work/b/cells/tap_input.spice"
+cp layout/tap_input.py "$work/a/layout/"
+sed -e 's/^\(XCinp gp dinp cap_cmim\) w=25.8u l=25.8u/\1 w=2.58u l=25.8u/' cells/tap_input.spice > "$work/b/cells/tap_input.spice"
+sed -e 's/^\(        width, length = \)CAP_W, CAP_L$/\1(2.58 if name == "p" else CAP_W), CAP_L/' layout/tap_input.py > "$work/b/layout/tap_input.py"
 cmp -s "$work/a/cells/tap_input.spice" "$work/b/cells/tap_input.spice" && { echo "error: the input network edit matched nothing" >&2; exit 1; }
+cmp -s "$work/a/layout/tap_input.py" "$work/b/layout/tap_input.py" && { echo "error: the input layout edit matched nothing" >&2; exit 1; }
 {
   echo "Deliberate test bug: the width of the data p coupling capacitor is typed as 2.58 um instead of"
   echo "25.8 um, so it holds about 0.1 pF instead of 1 pF and the data p side reaches its triode gates"
   echo "through a divider of about 0.27 instead of 0.8. The model's input divider falls by a third."
-  echo "signoff applies it to a copy of the project; the product netlist is never changed."
+  echo "The slip is made in the schematic and in the layout script alike, so LVS still matches."
+  echo "signoff applies it to a copy of the project; the product netlist and layout are never changed."
   echo "Written by tests/faults/make_patch.sh."
   echo
-  diff_tree cells/tap_input.spice
+  diff_tree cells/tap_input.spice layout/tap_input.py
 } > tests/faults/coupling_capacitor_width.patch
 echo "wrote tests/faults/coupling_capacitor_width.patch"
