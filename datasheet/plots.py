@@ -27,7 +27,7 @@ MAX_BYTES = 120_000
 FOOTER_POINTS = (6, 5.5, 5)
 FULL_WEIGHT_V = 0.3
 AC_CORNERS = ("tt", "ss_hot")
-DRAWN_TEXT = "(tap_core, tap_mirror C only)"
+DRAWN_TEXT = "(four leaf cells, C only)"
 
 
 class Context:

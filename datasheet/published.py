@@ -20,7 +20,7 @@ CONFIG = "datasheet/published.toml"
 BENCH = "published"
 RUNS = "build/work/published"
 OUTPUT = "doc/datasheet/published.rst"
-DRAWN = ("tap_core", "tap_mirror")
+DRAWN = ("tap_input", "tap_core", "tap_bias", "tap_mirror")
 
 DEVICES = (
     ("cas", "XMC1a1, core cascode (source at Vx1)"),

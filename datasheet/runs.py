@@ -17,7 +17,7 @@ from measure.rawfile import read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/tap.toml"
-DRAWN = ("tap_core", "tap_mirror")
+DRAWN = ("tap_input", "tap_core", "tap_bias", "tap_mirror")
 DEFAULT_RUNS = "build/datasheet/runs"
 
 # Files whose change makes a finished run unfit for reuse

@@ -245,8 +245,9 @@ def electrical_table(corners, rows, folder, run_name, report):
     body = [[f"``{row.name}``", row.kind, row.limit, row.unit, *(cell_text(row, corner) for corner in corners),
              verdicts[row.name], source(row, folder), run_name] for row in rows]
     lines = list_table(header, body, [14, 7, 10, 6, *[6] * len(corners), 7, 12, 12])
-    lines += ["", "Extracted means that tap_core and tap_mirror were simulated on their C-only extraction and "
-              "tap_input and tap_bias as schematics. Schematic means that every cell was simulated as a schematic, "
+    lines += ["", "Extracted means that the four leaf cells were each simulated on their C-only extraction, "
+              "without the wires between them, which the assembled tap's bandwidth row covers. "
+              "Schematic means that every cell was simulated as a schematic, "
               "and model that the figure comes from the behavioural model. The row is not judged at a corner "
               "marked n/a, and the run gave no figure where the table says missing."]
     return lines

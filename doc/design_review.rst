@@ -297,3 +297,61 @@ at the corner that signoff sets, on the extracted core and mirror. Its figures b
        project holds the model's 10 MHz gain within 5% of the whole tap's. The gain agrees
        within 0.14 to 0.22% and the bandwidth within 1.0 to 3.5%.
      - ``model_gain_agreement`` and ``model_agreement`` rows at every corner.
+
+Review of the released tap
+--------------------------
+
+The landed tap, with tap_core and tap_mirror drawn, was read as a designer would at a review:
+netlists, sizing report, layout pictures, the ac response and eye plots, and the figures of a
+clean-clone CI run and a release run. Its three faults are below. Since then every leaf cell is
+drawn, and the whole tap is assembled in one GDS by ``layout/tap.py`` and judged by
+``signoff/assembly.toml``. The assembly figures come from ``signoff run signoff/assembly.toml``
+on commit 5ce0aaf, the release figures from ``signoff run signoff/tap.toml --release`` in a
+clean clone of the same commit, and the margins from ``make size`` and the ``bias`` bench of
+``signoff/drawn.toml`` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Run that covers it
+   * - H1
+     - The wiring between the four cells was in no extraction. gp and gn run from tap_input to
+       the triode gates, where every 10 fF costs about 1% of gain through the input divider,
+       and pp and pn carry the mirror pole.
+     - serious
+     - tap_input and tap_bias are drawn, and ``layout/tap.py`` places the four cells and draws
+       every wire between them, each pair routed mirror-wise on Metal5 with equal lengths (gp
+       and gn 53.3 um, pp and pn 24.6 um). The extraction of the whole tap adds 8.5 fF to each
+       of gp and gn and 2.6 fF to each of pp and pn over the leaves alone. The assembled tap's
+       bandwidth is 817.6 MHz at tt, 685.9 MHz at ss_hot and 812.3 MHz at ff_hot, against
+       821.1, 688.6 and 815.8 MHz with the four leaves extracted apart (the release run).
+     - ``assembled_bandwidth`` at tt, ss_hot and ff_hot in ``signoff/assembly.toml``, with its
+       DRC and LVS.
+   * - H2
+     - Thin device margins: the OTA input pair had 15 mV over Vdsat at ss_hot, the weight tails
+       run 9 to 53 mV under Vdsat at tt, ss_hot and ss_cold, and the triode devices keep 14 mV
+       of triode margin at the data peak at ff_cold. Extraction of tap_bias could use up the
+       first.
+     - serious
+     - ``make size`` now takes each drawn cell's port capacitance from its extraction, and the
+       ``bias`` bench prints the OTA pair's drain voltages on the extracted cell. A C-only
+       extraction leaves the operating point where it was, so the margins stay: MA1 has 13.2 mV
+       over Vdsat at ss_hot in simulation (15 mV in the tables), the weight tails -9 to -53 mV
+       and the triode devices 15 mV at ff_cold. The loop's phase margin moved from 71.4 to
+       70.6 deg at tt and from 71.5 to 70.8 deg at ss_hot, and start-up from 0.97 to 0.98 us at
+       tt, so no row moved and no device was resized.
+     - ``bias_stability`` and ``startup`` at every corner on the extracted tap_bias; the
+       ``bias_feed_copy`` row of ``signoff/drawn.toml``; the sizing report in CI.
+   * - H3
+     - The locked texts said "(schematic)" for rows that run on extracted cells, and the release
+       failed on a row whose three attempts were recorded but not named as out of reach.
+     - minor
+     - The locked file now says that the specification judges thd, inl, offset and power in
+       schematic and that the drawn cells run extracted, and ``data_common_mode`` names its three
+       attempt records under doc/attempts/ as out of reach.
+     - ``signoff run signoff/tap.toml --release``.
