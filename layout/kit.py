@@ -231,3 +231,13 @@ def line(cell, layer, x0, y0, x1, y1, width=0.3):
         rect(cell, layer, min(x0, x1), y0 - width / 2, max(x0, x1), y0 + width / 2)
     else:
         rect(cell, layer, x0 - width / 2, min(y0, y1), x0 + width / 2, max(y0, y1))
+
+
+def write(cell, path):
+    """Write a cell and every cell under it to a GDS file, making its folder."""
+    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
+    library = gdstk.Library(cell.name, unit=1e-6, precision=1e-9)
+    library.add(cell, *cell.dependencies(True))
+    library.write_gds(path)
+    (x0, y0), (x1, y1) = cell.bounding_box()
+    print(f"{cell.name}: wrote {path}, {x1 - x0:.1f} x {y1 - y0:.1f} um")

@@ -370,13 +370,7 @@ class Bias:
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tap_bias.gds"
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    cell = Bias().build()
-    library = gdstk.Library("tap_bias", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(output)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"tap_bias: wrote {output}, {x1 - x0:.1f} x {y1 - y0:.1f} um")
+    kit.write(Bias().build(), output)
 
 
 if __name__ == "__main__":

@@ -310,12 +310,7 @@ class Core:
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tap_core.gds"
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    cell = Core().build()
-    library = gdstk.Library("tap_core", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(output)
-    print(f"tap_core: wrote {output}")
+    kit.write(Core().build(), output)
 
 
 if __name__ == "__main__":

@@ -140,12 +140,7 @@ def build():
 
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/gds/tap_input.gds"
-    os.makedirs(os.path.dirname(output) or ".", exist_ok=True)
-    cell = build()
-    library = gdstk.Library("tap_input", unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    library.write_gds(output)
-    print(f"tap_input: wrote {output}")
+    kit.write(build(), output)
 
 
 if __name__ == "__main__":

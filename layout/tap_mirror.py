@@ -268,12 +268,7 @@ def supply_pads(top, vdd_y):
 def main():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     path = sys.argv[1] if len(sys.argv) > 1 else os.path.join(root, "build", "gds", "tap_mirror.gds")
-    os.makedirs(os.path.dirname(os.path.abspath(path)), exist_ok=True)
-    cell = build()
-    library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(cell, *cell.dependencies(True))
-    print(f"writing {path}")
-    library.write_gds(path)
+    kit.write(build(), path)
 
 
 if __name__ == "__main__":
