@@ -193,3 +193,22 @@ link gave 93 mV at ss_hot. The link of the model bench is 350 m (sigma 328 ps), 
 unequalized eye is under the slicer's 100 mV at the slow corners and the equalized one is above
 it at every corner. The eye widths do not grow with equalization on any of these links, which
 the test ``test_link_eye_widens`` records as a listed miss.
+
+Coupling capacitors with the top plate on the data pin
+------------------------------------------------------
+The input network's netlist listed each cap_cmim as (dinp, gp), which puts the MIM top plate on
+the data pin and the Metal5 bottom plate, with its larger capacitance to the substrate, on the
+triode gate, where every 10 fF costs about 1% of gain through the divider. Drawn the other way
+round, LVS refused the cell ("port dinp lacks 1 cap_cmim top plate"). The netlist now lists the
+gate first (``XCinp gp dinp``), so the bottom plate's 10.8 fF to the substrate sits on the data pin,
+which the 100 ohm driver absorbs, and the gate carries 4.25 fF (``signoff run`` of a configuration
+with tap_input alone, extraction at tt, commit 5ce0aaf).
+
+Bias reference refolded to wide fingers
+---------------------------------------
+The first floorplan of tap_bias put the 14 iref units in one row and refolded them from eight 5 um
+fingers to two 20 um fingers, so that the row would fit beside the core. At the same nbias, one
+core tail unit (still eight 5 um fingers) then carried 4.97 uA instead of 10.28 uA, and the core's
+transconductance fell from 2.28 to 1.05 mS (core bench, ``--schematic``, tt), because the kit's
+threshold depends on the finger width and the units run in weak inversion. The iref units keep the
+tails' 5 um fingers and stand in a 4 x 4 common-centroid array with dummies.

@@ -13,11 +13,11 @@ drives the triode gates, and the weight sets the triode drain-source voltage of 
 through a replica feedback attenuator, so the difference of the two converters' currents is
 proportional to data times weight.
 
-Every analog block is hand-written SPICE on the kit's devices. tap_core and tap_mirror are drawn
-from the kit's PCells by short gdstk scripts, and every whole-tap bench simulates their C-only
-extraction. A behavioural model in `model/` takes its parameters from block runs at each corner
+Every analog block is hand-written SPICE on the kit's devices. All four leaf cells are drawn from
+the kit's PCells by short gdstk scripts, every whole-tap bench simulates their C-only extraction,
+and the whole tap is assembled in one GDS whose extraction includes the wires between the cells. A behavioural model in `model/` takes its parameters from block runs at each corner
 and runs long PRBS7 records through a three-tap equalizer. The datasheet, `doc/datasheet.rst`,
-gives every figure at every corner with its source (model, schematic or extracted) and its run.
+gives every figure at every corner with its source (model, schematic, extracted or assembled) and its run.
 
 ## Block diagram
 
@@ -46,7 +46,7 @@ and a positive weight (wp above wn) raises Vx1 and lowers Vx2.
 | tap (top) | dinp dinn wp wn iref outp outn vdd vss | wires the four leaf cells, ties vrg to vcm |
 | tap_input | dinp dinn vcm gp gn vss | two 1 pF cap_cmim, two 200 kohm rhigh to vcm |
 | tap_core | gp gn wp wn vcm nbias pp pn vdd vss | 16 triode units, 16 cascode units, weight pair, two replica stacks, g1/g2 decoupling |
-| tap_bias | iref vcm vrg nbias vdd vss | stacked-diode iref reference and nbias filter, cascoded stack feed with a PMOS mirror, replica triode stack, 5T OTA, vcm decoupling |
+| tap_bias | iref vcm vrg nbias vdd vss | stacked-diode iref reference and nbias filter, cascoded stack feed with an interleaved PMOS copy, replica triode stack, 5T OTA with a common-centroid pair, vcm decoupling |
 | tap_mirror | pp pn outp outn vdd vss | two split-gate PMOS mirrors of 8 units a device, four rppd units a load |
 
 vrg is the replica gate of the bias loop. It is a port of its own so that a loop-gain probe can
@@ -58,91 +58,130 @@ each output with 200 fF for the other taps and the slicer.
 
 ## Results
 
-The figures below come from `signoff run signoff/tap.toml`, run by `.ci/run` in a clean clone of
-commit db1f394. Every whole-tap bench simulates tap_core and tap_mirror on their C-only extraction
-(Magic, through signoff) and tap_input and tap_bias as schematics with the kit's junction areas
-and an estimated wire load, at the five corners of the specification. signoff prints these rows
-as "met on the schematic", because two blocks are not drawn. The datasheet, `doc/datasheet.rst`,
-has the same figures with each row's source and run, the curves, the model's parameters and the
-comparison with the published circuit.
+The figures below come from `signoff run signoff/tap.toml --release`, run in a clean clone of
+commit 5ce0aaf. Every whole-tap bench simulates each of the four leaf cells on its C-only
+extraction (Magic, through signoff), at the five corners of the specification. The bandwidth of
+the assembled tap, whose extraction adds the wires between the cells, comes from `signoff run
+signoff/assembly.toml` on the same commit. The datasheet, `doc/datasheet.rst`, has the same
+figures with each row's source and run, the curves, the model's parameters and the comparison
+with the published circuit.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|---|
-| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.860 | 0.751 | 0.744 | 0.985 | 0.788 | extracted core and mirror |
-| -3 dB bandwidth at full weight (MHz) | >= 600 | 822 | 689 | 780 | 928 | 817 | extracted core and mirror |
-| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.44 | 0.38 | 0.17 | 0.68 | 0.36 | extracted core and mirror |
-| weight INL (% FS) | <= 3 | 1.99 | 1.71 | 0.88 | 2.10 | 1.41 | extracted core and mirror |
-| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -62.5 | -60.3 | -61.8 | -64.2 | -60.1 | extracted core and mirror, no mismatch |
-| feedthrough under mismatch, 3 sigma (% FS) | -5 to 5 | 3.8 / -3.6 | | | | | extracted core and mirror, 30 samples at tt |
-| output offset, 3 sigma (mV) | -15 to 15 | 7.7 / -6.2 | | | | | extracted core and mirror, 30 samples at tt |
-| power (mW) | <= 5 | 3.86 | | | | | extracted core and mirror |
-| data common mode (V) | 0.70 to 0.80 | 0.540 | 0.574 | 0.601 | 0.497 | 0.494 | schematic bias cell, missed |
-| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 247 | 208 | 216 | 281 | 229 | extracted core and mirror |
-| bias loop phase margin (deg) | >= 60 | 71.4 | 71.5 | 73.1 | 70.5 | 73.6 | schematic bias cell |
-| start-up after the supply ramp (us) | <= 5 | 0.98 | 1.24 | 1.59 | 0.65 | 1.14 | extracted core and mirror |
-| bandwidth, stretch (MHz) | >= 1000 | 822 | 689 | 780 | 928 | 817 | extracted, missed at every corner |
-| output noise to 1 GHz, stretch (uVrms) | <= 500 | 404 | 421 | 393 | 389 | 484 | extracted core and mirror, .noise estimate |
-| model bandwidth against transistors (%) | <= 10 | 1.8 | 1.0 | 2.5 | 2.2 | 3.5 | model against extracted core and mirror |
-| model gain against transistors, 10 MHz (%) | <= 5 | 0.14 | 0.20 | 0.22 | 0.18 | 0.14 | model against extracted core and mirror |
-| equalized eye, 350 m of OM1, three taps (mV) | >= 100 | 137 | 110 | 116 | 164 | 123 | model, 10^5 bits of PRBS7 |
-
-The three rows that the specification judges after extraction, beside their figures on the
-schematic with estimated wire loads (`.ci/run` on commit e48ea94, before the drawn cells dropped
-their wire loads; `--schematic` runs now give 902 MHz at tt and 757 MHz at ss_hot without them):
-
-| Corner | Gain, schematic | Gain, extracted | Bandwidth, schematic (MHz) | Bandwidth, extracted (MHz) | Feedthrough, schematic (dB) | Feedthrough, extracted (dB) |
-|---|---|---|---|---|---|---|
-| tt | 0.869 | 0.860 | 856 | 822 | -209 | -62.5 |
-| ss_hot | 0.758 | 0.751 | 715 | 689 | -199 | -60.3 |
-| ss_cold | 0.751 | 0.744 | 809 | 780 | -207 | -61.8 |
-| ff_cold | 0.995 | 0.985 | 970 | 928 | -192 | -64.2 |
-| ff_hot | 0.795 | 0.788 | 845 | 817 | -193 | -60.1 |
-
-The drawn cells alone, from `signoff run signoff/drawn.toml` in the same clean clone: both pass
-the kit's DRC with zero errors and match in LVS, the core's transconductance at full weight is
-1.77 mS at ss_hot (at least 1.68) and the mirror's pp pole 1722 MHz at ss_hot (at least 1500),
-both extracted. `layout/rules.py` finds the worst LU.b distance at 10.8 um in tap_core (at most
-20 um) and no N+ area outside a well in tap_mirror, and no wide-line spacing under its rule.
+| gain at full weight, 10 MHz (V/V) | >= 0.7 | 0.863 | 0.753 | 0.746 | 0.988 | 0.791 | extracted cells |
+| -3 dB bandwidth at full weight (MHz) | >= 600 | 821 | 689 | 779 | 927 | 816 | extracted cells |
+| -3 dB bandwidth of the assembled tap (MHz) | >= 600 | 818 | 686 | | | 812 | assembled tap |
+| THD, 300 mVpp at 100 MHz (%) | <= 2 | 0.44 | 0.38 | 0.17 | 0.68 | 0.37 | extracted cells |
+| weight INL (% FS) | <= 3 | 1.99 | 1.71 | 0.88 | 2.10 | 1.41 | extracted cells |
+| feedthrough at zero weight, 300 MHz (dB) | <= -26 | -62.5 | -60.3 | -61.8 | -64.2 | -60.1 | extracted cells, no mismatch |
+| feedthrough under mismatch, 3 sigma (% FS) | -5 to 5 | 3.9 / -3.6 | | | | | extracted cells, 30 samples at tt |
+| output offset, 3 sigma (mV) | -15 to 15 | 7.2 / -7.0 | | | | | extracted cells, 30 samples at tt |
+| power (mW) | <= 5 | 3.86 | | | | | extracted cells |
+| data common mode (V) | 0.70 to 0.80 | 0.540 | 0.574 | 0.601 | 0.497 | 0.494 | extracted cells, out of reach |
+| PRBS7 eye at 1.25 Gb/s (mV) | >= 150 at tt, >= 100 | 248 | 208 | 217 | 281 | 229 | extracted cells |
+| bias loop phase margin (deg) | >= 60 | 70.6 | 70.8 | 72.4 | 69.7 | 72.9 | extracted cells |
+| start-up after the supply ramp (us) | <= 5 | 0.98 | 1.24 | 1.58 | 0.65 | 1.14 | extracted cells |
+| bandwidth, stretch (MHz) | >= 1000 | 821 | 689 | 779 | 927 | 816 | extracted, missed at every corner |
+| output noise to 1 GHz, stretch (uVrms) | <= 500 | 404 | 421 | 393 | 389 | 484 | extracted cells, .noise estimate |
+| model bandwidth against transistors (%) | <= 10 | 1.8 | 1.0 | 2.5 | 2.1 | 3.4 | model against extracted cells |
+| model gain against transistors, 10 MHz (%) | <= 5 | 0.14 | 0.20 | 0.22 | 0.18 | 0.14 | model against extracted cells |
+| equalized eye, 350 m of OM1, three taps (mV) | >= 100 | 138 | 110 | 116 | 165 | 123 | model, 10^5 bits of PRBS7 |
 
 The two mismatch rows give mean plus and mean minus 3 sigma, and both sides are held. The
 feedthrough-under-mismatch row belongs to this project, not to the specification: a symmetric
 schematic has no feedthrough, so the zero-weight output is also judged with the kit's mismatch
 drawn on every device.
 
-Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
-0.744 (ss_cold) to 0.985 V/V (ff_cold), a spread of 1.33, on the extracted core and mirror
-(`make crossings` on commit 9420ca1, doc/crossings.rst), against 0.62 to 1.22 on the schematic
-before the bias feed was made accurate. There the bandwidth is at least 681 MHz (ss_bcs_hot),
-the INL at most 2.77% FS (ss_bcs_cold) and the eye at least 208 mV (ss_hot).
+The drawn cells alone, from `signoff run signoff/drawn.toml` on the same commit: all four pass
+the kit's DRC with zero errors and match in LVS, and each meets its block row on its extraction at
+tt, ss_hot and ff_hot. tap_input's divider a_in is 0.789 to 0.810 with the core's gates on it (at
+least 0.75), the core's transconductance at full weight 1.77 mS at ss_hot (at least 1.68), tap_bias
+copies 0.994 to 1.025 times 4 iref into the replica stack (0.97 to 1.03), and the mirror's pp pole
+is 1722 MHz at ss_hot (at least 1500). `signoff run signoff/assembly.toml` passes DRC and LVS on
+the whole tap. `layout/rules.py` finds the worst LU.b distance at 10.8 um (at most 20 um) and no
+wide-line spacing under its rule on every cell and on the assembly.
 
-The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.860 V/V at
--300 mV weight to +0.860 V/V at +300 mV (`inl` bench, tt, extracted core and mirror), and the eye
-is open at both weight signs.
+### Release
+
+`signoff run signoff/tap.toml --release` in a clean clone of commit 5ce0aaf exited 0, and its last
+line was:
+
+    SIGNOFF OPEN tap (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+
+The tap is released with the data common-mode row unmet, and it is not signed off on that row.
+vcm settles at 0.494 V (ff_hot) to 0.601 V (ss_cold) against 0.70 to 0.80 V, because vcm is the
+triode threshold plus its overdrive and the threshold alone moves 0.15 V over the five corners.
+The locked row names its three recorded attempts (`doc/attempts/`) as out of reach, so a release
+prints it with its figure and ends SIGNOFF OPEN, never SIGNOFF PASS. Every other row is met at
+every corner and both planted faults are caught.
+
+### Supply and common-mode rejection
+
+`make rejection` runs `benches/psrr.sp` (1 V of AC on vdd) and `benches/cmrr.sp` (both data pins
+in phase) on the extracted cells at +300 mV of weight. The mismatch figures are the ones that
+matter, because a symmetric circuit rejects perfectly. With 30 fixed-seed mismatch samples at tt
+(the clean clone of the release, commit 75fd93c, whose circuit is that of 5ce0aaf), the worst
+sample gives:
+
+| Figure | 1 MHz | 10 MHz | 100 MHz | 300 MHz |
+|---|---|---|---|---|
+| vdd to differential output (dB) | -53.6 | -54.1 | -41.6 | |
+| vdd to common-mode output (dB) | -20.8 | -21.9 | -7.7 | |
+| CMRR (dB) | | 35.4 | | 34.2 |
+
+The data common mode reaches the differential output only through the mismatch of the four
+triode devices and of the two mirror halves, since pp and pn each collect one triode device of
+each converter. They gate nothing. The datasheet has every corner.
+
+### Over the operating range
+
+Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
+0.744 (ss_cold) to 0.985 V/V (ff_cold), a spread of 1.33, with tap_core and tap_mirror extracted
+(`make crossings` on commit 9420ca1, doc/crossings.rst). There the bandwidth is at least 681 MHz
+(ss_bcs_hot), the INL at most 2.77% FS (ss_bcs_cold) and the eye at least 208 mV (ss_hot).
+
+The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.863 V/V at
+-300 mV weight to +0.863 V/V at +300 mV (`ac` bench, tt, extracted cells), and the eye is open at
+both weight signs.
 
 ## Layout
 
-`make layout` draws tap_core and tap_mirror into `build/gds/` (never committed). Each cell has one
-script in `layout/`, and `layout/kit.py` holds the few helpers they share. Every device is the
-kit's own PCell, made through KLayout's Python module one at a time, and every wire is an
-explicit shape: Metal1 runs vertically on the device strips, Metal2 straps join the strips of one
-net, Metal3 drops and Metal4 buses run over the rows, and Metal3 trunks at the sides join the
-sections. tap_input and tap_bias stay schematic.
+`make layout` draws the four leaf cells and the assembled tap into `build/gds/` (never committed).
+Each cell has one script in `layout/`, and `layout/kit.py` holds the few helpers they share. Every
+device is the kit's own PCell, made through KLayout's Python module one at a time, and every wire
+is an explicit shape.
 
 | Cell | Size | Rows |
 |---|---|---|
+| tap_input | 68 x 67 um | two halves mirrored about the middle, each a 1 pF cap_cmim with its bottom plate (Metal5, the larger substrate parasitic) on the data pin and its top plate on the triode gate, and a straight 61.7 um rhigh bar to vcm, inside a substrate ring |
 | tap_core | 97 x 76 um | four tail rows (ABBA, BAAB, BAAB, ABBA), the weight pair (ABBA) with RS below it, the four weight-path PMOS in one well, then the triode and cascode columns in the order 1a 2b 1b 2a 2a 1b 2b 1a twice with a replica stack at each end; the two g1/g2 capacitors lie over the tails |
+| tap_bias | 99 x 59 um | the 14 iref units of the reference (B), the stack feed (R) and the OTA tail (T) in one common-centroid array of four rows (TRRT, RBXR, RXBR, TRRT), the ten cascode units below them (FFFFCCFFFF), the OTA pair ABBA, MPB and MPT interleaved ABABBABA in one well with the OTA load, the replica stack, and the vcm capacitor over the array |
 | tap_mirror | 51 x 33 um | four PMOS rows of eight units plus dummies, each device with two units a row, the gate resistors beside the well, and the ten load units (P N N P P N N P between dummies) below |
+| tap | 202 x 129 um | tap_core at the origin, tap_mirror north of it, tap_bias west of it and tap_input above tap_bias; every wire between them on Metal5 |
 
 Every matched row has a dummy at each end, every NMOS row has a substrate tie row beside it and
-every PMOS row an n-well tie. Each pair of nets (gp/gn, g1/g2, pp/pn, outp/outn, wp/wn) is routed
-mirror-wise, and the extracted pairs differ by at most 1% in the core. `signoff/drawn.toml`
-(kind analog) checks DRC, LVS and extraction of both cells, with one block row on each: the
-core's transconductance at full weight (`benches/core.sp`) and the mirror's pp pole
-(`benches/mirror.sp`). `make rules` runs `layout/rules.py`, the project's own measurement of LU.b
-and of the wide-line spacings, on both cells. `make pictures` draws the two pictures below with
-`layout/picture.py`.
+every PMOS row an n-well tie. The iref units of tap_bias keep the 5 um fingers of the core's tails,
+which they set through nbias, so they stand in a 4 x 4 array: one row of 14 would be about 290 um
+long, and refolded to 20 um fingers they copied the tails at half the current. Each pair of nets
+(gp/gn, g1/g2, pp/pn, outp/outn, wp/wn) is routed mirror-wise, inside the cells and between them:
+in the assembly gp and gn each run 53.3 um and pp and pn each 24.6 um.
+
+`signoff/drawn.toml` (kind analog) checks DRC, LVS and extraction of the four leaf cells, with one
+block row on each: tap_input's divider (`benches/input.sp`), the core's transconductance at full
+weight (`benches/core.sp`), tap_bias's copy of 4 iref into the replica stack (`benches/bias.sp`)
+and the mirror's pp pole (`benches/mirror.sp`). `signoff/assembly.toml` (kind analog) checks DRC,
+LVS and extraction of the top cell tap, and holds the bandwidth of the assembled tap at tt,
+ss_hot and ff_hot (`benches/ac.sp`). `make rules` runs `layout/rules.py`, the project's own
+measurement of LU.b and of the wide-line spacings, on every cell and on the assembly. `make
+pictures` draws the pictures below with `layout/picture.py`.
+
+![tap layout](doc/tap.png)
+
+![tap_input layout](doc/tap_input.png)
 
 ![tap_core layout](doc/tap_core.png)
+
+![tap_bias layout](doc/tap_bias.png)
 
 ![tap_mirror layout](doc/tap_mirror.png)
 
@@ -165,8 +204,9 @@ the equalizer and prints its speed (10.1 s, `.ci/run` on db1f394).
 
 You need the `signoff` command, which is the project's sign-off tool, ngspice 45, the ihp-sg13g2
 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is a
-sign-off. Today the run ends with `SIGNOFF OPEN`, because the items of `signoff/pending` are still
-open.
+sign-off. Today the run of `signoff/tap.toml` ends with `SIGNOFF OPEN`, because the data
+common-mode row is out of reach and stays in `signoff/pending`; the runs of `signoff/drawn.toml`
+and `signoff/assembly.toml` end with `SIGNOFF PASS`.
 
 Run the main job, the whole tap on PRBS7 at the typical corner, which prints the eye:
 
@@ -183,7 +223,9 @@ any is missing, so they work in a fresh clone.
 Other targets: `make bench-NAME CORNER=ss_hot` runs one bench at one corner, `make datasheet`
 writes the tables and plots of `doc/datasheet/` from the report of the last whole `signoff run
 signoff/tap.toml` and from its own bench runs (about 15 minutes), `make sizing size`
-builds the gm/ID tables and prints the device sizes, `make generated` rewrites the decks that
+builds the gm/ID tables and prints the device sizes and margins, with each drawn cell's port
+capacitance taken from its extraction, `make rejection` prints the supply and common-mode
+rejection at the five corners and over 30 mismatch samples, `make generated` rewrites the decks that
 scripts type out (`benches/inl.sp`, `benches/prbs7_pwl.inc`), and `make crossings` runs every
 bench at the five corners and seven crossings of `crossings/crossings.toml` and writes
 `doc/crossings.rst` (about 30 minutes on 8 cores, outside CI). `.ci/run` installs what it needs,
@@ -199,11 +241,11 @@ checks that the generated decks are current, builds the tables and runs `make ch
 | model/ | the behavioural model, its parameters from block runs, the model bench, the fibre and the equalizer |
 | datasheet/ | the scripts of `make datasheet` and the configuration of the published-form bench |
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
-| signoff/ | the configuration, the locked limits and the open items |
+| signoff/ | the configurations (the tap's rows, the drawn leaf cells, the assembled tap), the locked limits of the tap and the equalizer, and the open items |
 | crossings/ | the configuration of the crossing runs and the script that writes doc/crossings.rst |
-| layout/ | the layout scripts of tap_core and tap_mirror, their shared helpers, the rule script and the picture script |
+| layout/ | the layout script of each leaf cell and of the assembled tap, their shared helpers, the rule script and the picture script |
 | tests/ | pytest cases, their ngspice decks and drawn rule cases in tests/cases, and the planted faults in tests/faults |
-| doc/ | the datasheet and its generated tables and plots, the design review, the design failures, the crossing figures and the layout pictures |
+| doc/ | the datasheet and its generated tables and plots, the design review, the design failures and the records of the data common-mode attempts, the crossing figures and the layout pictures |
 
 ## Measurements
 
@@ -231,7 +273,11 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the data common-mode row at the corners and at the crossings.
+At this commit those are the data common-mode row at the corners and at the crossings, and the
+parts of the adaptive three-tap equalizer that are not built yet: the sign-sign LMS logic with its
+bench and flow, the adaptation in the model, the weight DAC, the delay sections, the summing load
+and the slicers. Its locked rows are already in `signoff/ffe.limits.toml`, whose configuration
+comes with the logic and the model.
 
 One test case fails and stays in as a listed miss that does not fail CI (pytest xfail, strict):
 `tests/test_model.py::test_link_eye_widens` claims that equalization widens the eye, and on the
@@ -239,8 +285,8 @@ One test case fails and stays in as a listed miss that does not fail CI (pytest 
 
 The data common mode settles at 0.494 V (ff_hot) to 0.601 V (ss_cold) rather than the 0.70 to
 0.80 V of its row. vcm is the triode threshold plus its overdrive, the threshold alone moves
-0.15 V over the five corners, and the three attempts recorded in doc/failures.rst each cost a
-binding or project row. The ways that were estimated are in doc/design_review.rst.
+0.15 V over the five corners, and the three attempts recorded in `doc/attempts/` each cost a
+binding or project row, so the locked row names them as out of reach. The ways that were estimated are in doc/design_review.rst.
 
 ## Gain over the operating range
 
