@@ -70,10 +70,11 @@ Over the operating range
 ------------------------
 
 ``make crossings`` runs the tap at the five corners and at seven crossings of process, supply,
-temperature and passives inside the operating range (doc/crossings.rst, commit 9420ca1, extracted).
-There the gain runs from 0.744 (ss_cold) to 0.985 V/V (ff_cold), a spread of 1.33, the bandwidth
-is at least 681 MHz (ss with best-case passives, 85 C), the INL at most 2.77% FS (ss with
-best-case passives, 0 C) and the eye at least 208 mV (ss_hot). The data common mode misses its
+temperature and passives inside the operating range (doc/crossings.rst, commit 75fd93c, the four
+leaf cells extracted). There the gain runs from 0.746 (ss_cold) to 0.988 V/V (ff_cold), a spread
+of 1.32, the bandwidth is at least 681 MHz (ss with best-case passives, 85 C), the INL at most
+2.77% FS (ss with best-case passives, 0 C), the eye at least 208 mV (ss_hot) and the bias loop's
+phase margin at least 65.0 deg (ss with best-case passives, 85 C). The data common mode misses its
 0.70 to 0.80 V at every condition (0.463 to 0.612 V), and the output common-mode aim of the
 design is missed at five of the twelve conditions.
 

@@ -136,9 +136,13 @@ each converter. They gate nothing. The datasheet has every corner.
 ### Over the operating range
 
 Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
-0.744 (ss_cold) to 0.985 V/V (ff_cold), a spread of 1.33, with tap_core and tap_mirror extracted
-(`make crossings` on commit 9420ca1, doc/crossings.rst). There the bandwidth is at least 681 MHz
-(ss_bcs_hot), the INL at most 2.77% FS (ss_bcs_cold) and the eye at least 208 mV (ss_hot).
+0.746 (ss_cold) to 0.988 V/V (ff_cold), a spread of 1.32, with the four leaf cells extracted
+(`make crossings` in the clean clone of the release, commit 75fd93c, whose circuit is that of
+5ce0aaf; doc/crossings.rst). There the bandwidth is at least 681 MHz (ss_bcs_hot), the INL at most
+2.77% FS (ss_bcs_cold), the THD at most 0.68% (ff_cold), the eye at least 208 mV (ss_hot), the
+bias loop's phase margin at least 65.0 deg (ss_bcs_hot) and the start-up at most 1.58 us
+(ss_cold). The data common mode misses its row at all twelve conditions (0.463 to 0.612 V), and
+the output common-mode aim of the design (0.30 to 0.40 V) is missed at five.
 
 The tap multiplies in all four quadrants: the signed gain at 10 MHz runs from -0.863 V/V at
 -300 mV weight to +0.863 V/V at +300 mV (`ac` bench, tt, extracted cells), and the eye is open at
