@@ -212,3 +212,14 @@ core tail unit (still eight 5 um fingers) then carried 4.97 uA instead of 10.28 
 transconductance fell from 2.28 to 1.05 mS (core bench, ``--schematic``, tt), because the kit's
 threshold depends on the finger width and the units run in weak inversion. The iref units keep the
 tails' 5 um fingers and stand in a 4 x 4 common-centroid array with dummies.
+
+Layout scripts that start together
+----------------------------------
+A clean-clone CI run failed one planted fault of the tap with "the fault's build failed": its
+``make layout`` stopped in ``layout/tap_core.py`` while the other fault's copy was drawing at the
+same time. The kit's PCell library writes each PCell module, preprocessed, to one fixed name in the
+temporary folder (``<module>_pre.py``), runs it and deletes it, so two scripts that load the
+library together delete each other's file, and the loser exits with status 1. Three loads started
+together failed 7 times in 60 on this machine. ``layout/kit.py`` now loads the library through a
+temporary folder of its own for each process; 60 loads in threes then gave no failure, and
+``tests/test_kit_import.py`` starts three loads together four times.

@@ -1,6 +1,7 @@
 # Layout helpers on the SG13G2 kit
 
 import os
+import shutil
 import sys
 import tempfile
 
@@ -34,7 +35,16 @@ def _kit_library():
     for path in (root, os.path.join(root, "pycell4klayout-api/source/python")):
         if path not in sys.path:
             sys.path.append(path)
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    # The kit's library writes each PCell module, preprocessed, to one fixed name in the
+    # temporary folder, runs it and deletes it, so two layout scripts that start together
+    # delete each other's file. Each process therefore loads it through a folder of its own.
+    private = tempfile.mkdtemp(prefix="kit-pcells-")
+    shared, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = shared
+        shutil.rmtree(private, ignore_errors=True)
     return pya
 
 
