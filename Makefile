@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN := $(sort $(basename $(notdir $(wildcard layout/tap_*.py))))
 ASSEMBLY := $(if $(wildcard layout/tap.py),tap)
 
-.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed datasheet rejection clean
+.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed study datasheet rejection clean
 
 all: generated sizing layout test signoff
 
@@ -81,9 +81,21 @@ rejection: deps layout
 	signoff sim signoff/tap.toml psrr cmrr --corner tt,ss_hot,ss_cold,ff_cold,ff_hot --samples 0 --out build/rejection/corners
 	signoff sim signoff/tap.toml psrr cmrr --corner tt --samples 30 --out build/rejection/mismatch
 
-# Speed of the behavioural model: 10^6 bits of PRBS7 through the three-tap equalizer
+# Speed of the behavioural model: 10^6 bits of PRBS7 through the three-tap equalizer,
+# then the adaptive equalizer from reset
 model-speed: deps
 	python3 -m model.speed
+
+# Model study of the equalizer's budgets, outside CI: node-loaded tap models at the five
+# corners from the adapt bench, then doc/equalizer_budget.rst
+STUDY_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+study: deps layout
+	@mkdir -p build/study/models
+	@set -e; for corner in $(STUDY_CORNERS); do \
+	  signoff sim signoff/ffe.toml adapt --corner $$corner; \
+	  cp build/signoff/ffe.sim.adapt/spec/adapt/$$corner/model_node.json build/study/models/$$corner.json; \
+	done
+	python3 -m model.study build/study/models
 
 # Every bench at the corners and crossings of crossings/crossings.toml, outside CI
 .PHONY: crossings

@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
 TOP = [ROOT / "cells" / "tap.spice", ROOT / "benches" / "tap_dut.inc"]
 
+# Output load of the core deck beside the mirror's own drains: the tap's bench load
+TAP_LOAD = 200e-15
+
 # Decks and what each needs beside the leaf cells
 RUNS = {
     "input": [],
@@ -27,18 +30,19 @@ FAILURE = re.compile(r"^\s*(error|fatal)|simulation interrupted|no such vector|c
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 
 
-def write_deck(name, folder, header, netlist):
-    """The block deck with the corner's header, the cells and the top level ahead of its body."""
+def write_deck(name, folder, header, netlist, load=TAP_LOAD):
+    """The block deck with the corner's header, the cells, the top level and its load ahead of its body."""
     lines = (DECKS / f"{name}.sp").read_text().splitlines()
     includes = [f".include {header}", f".include {netlist}"] + [f".include {path}" for path in RUNS[name]]
+    includes.append(f".param cload={load:.6g}")
     deck = Path(folder) / f"{name}.sp"
     deck.write_text("\n".join(lines[:1] + includes + lines[1:]) + "\n")
     return deck
 
 
-def run_deck(name, folder, header, netlist):
+def run_deck(name, folder, header, netlist, load=TAP_LOAD):
     """Run one block deck in folder and return the figures it printed."""
-    deck = write_deck(name, folder, header, netlist)
+    deck = write_deck(name, folder, header, netlist, load)
     print(f"model: running {deck.name}", flush=True)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -80,10 +84,14 @@ def core_surface(folder):
     return gate, weights, vout.reshape(count, gate.size)
 
 
-def build_model(folder, corner, header, netlist):
-    """Run the block decks and derive every model parameter from their outputs."""
+def build_model(folder, corner, header, netlist, load=TAP_LOAD):
+    """Run the block decks and derive every model parameter from their outputs.
+
+    load is the capacitance a side on the mirror's outputs in the core deck, which sets the
+    output pole.
+    """
     input_figures = run_deck("input", folder, header, netlist)
-    core_figures = run_deck("core", folder, header, netlist)
+    core_figures = run_deck("core", folder, header, netlist, load)
     noise_figures = run_deck("noise", folder, header, netlist)
     for figures, name in ((core_figures, "offset_v"), (noise_figures, "noise_transistor_v")):
         if name not in figures:

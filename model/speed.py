@@ -5,7 +5,8 @@ import time
 import numpy as np
 
 from measure import prbs
-from model import equalizer
+from model import budget, equalizer
+from model.adaptive import Equalizer
 from model.channel import LINK, UI
 from model.tap import TapModel
 
@@ -44,6 +45,14 @@ def main():
 
     elapsed = time.perf_counter() - started
     print(f"speed: {BITS} bits in {elapsed:.2f} s, {BITS / elapsed:.3g} bits per second")
+
+    # Adapt from reset with the chosen budgets
+    settings = budget.edge_settings("allpass", bits=BITS)
+    started = time.perf_counter()
+    result = Equalizer(TYPICAL, settings).adapt()
+    elapsed = time.perf_counter() - started
+    print(f"speed: adaptive equalizer, {BITS} bits from reset in {elapsed:.2f} s, {BITS / elapsed:.3g} bits per second "
+          f"on one core ({result.eye_mv:.1f} mV eye, codes {result.final_codes})")
 
 
 if __name__ == "__main__":

@@ -20,11 +20,11 @@ Ewn wna wc w 0 -0.5
 Rwp wpa wp 1k
 Rwn wna wn 1k
 
-* Core into the mirror, whose outputs carry the other taps and the slicer
+* Core into the mirror, whose outputs carry the load that the model run sets (cload)
 Xcore gp gn wp wn vcm nbias pp pn vdd 0 tap_core
 Xmirror pp pn outp outn vdd 0 tap_mirror
-Coutp outp 0 200f
-Coutn outn 0 200f
+Coutp outp 0 {cload}
+Coutn outn 0 {cload}
 
 .control
 set num_threads=1
