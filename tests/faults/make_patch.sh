@@ -79,3 +79,20 @@ cmp -s "$work/a/layout/tap_input.py" "$work/b/layout/tap_input.py" && { echo "er
   diff_tree cells/tap_input.spice layout/tap_input.py
 } > tests/faults/coupling_capacitor_width.patch
 echo "wrote tests/faults/coupling_capacitor_width.patch"
+
+# The LMS logic's post tap stepped by the later decision, in the RTL
+rm -rf "$work/a" "$work/b"
+mkdir -p "$work/a/rtl" "$work/b/rtl"
+cp rtl/lms_logic.sv "$work/a/rtl/"
+sed -e 's/^\(            post <= step_tap(post, error == \)earlier);/\1later);/' rtl/lms_logic.sv > "$work/b/rtl/lms_logic.sv"
+cmp -s "$work/a/rtl/lms_logic.sv" "$work/b/rtl/lms_logic.sv" && { echo "error: the LMS logic edit matched nothing" >&2; exit 1; }
+{
+  echo "Deliberate test bug: the post tap's accumulator is stepped by e(n) and d(n+1), the pre tap's"
+  echo "decision, instead of d(n-1). The post code then moves step for step with the pre code and never"
+  echo "adapts to the post cursor. Only the RTL changes, so the model and the logic's bench keep the right rule."
+  echo "signoff applies it to a copy of the project; the product RTL is never changed."
+  echo "Written by tests/faults/make_patch.sh."
+  echo
+  diff_tree rtl/lms_logic.sv
+} > tests/faults/lms_post_uses_later_bit.patch
+echo "wrote tests/faults/lms_post_uses_later_bit.patch"
