@@ -14,7 +14,7 @@ all: generated sizing layout test signoff
 # Check the machine's tools and install the Python packages into the running python3
 # (a virtual environment's, when one is active), once they are missing
 deps:
-	@for tool in ngspice signoff; do command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
+	@for tool in ngspice signoff iverilog vvp yosys openroad; do command -v $$tool >/dev/null || { echo "error: $$tool is not installed" >&2; exit 1; }; done
 	@test -d "$${PDK_ROOT:-/opt/pdk}/ihp-sg13g2" || { echo "error: the ihp-sg13g2 kit is not under PDK_ROOT" >&2; exit 1; }
 	@python3 -c "import numpy, scipy, spicelib, pytest, gdstk, klayout.db, matplotlib" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt
 

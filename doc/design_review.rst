@@ -355,3 +355,72 @@ clean clone of the same commit, and the margins from ``make size`` and the ``bia
        schematic and that the drawn cells run extracted, and ``data_common_mode`` names its three
        attempt records under doc/attempts/ as out of reach.
      - ``signoff run signoff/tap.toml --release``.
+
+Review of the equalizer plan
+----------------------------
+
+The plan of the adaptive three-tap equalizer was read once against the specification and the
+released tap, and each fault below was shown by a failing case worked by hand. A run named here
+is a bench of ``signoff/ffe.toml`` or a case of ``tests/``; a step named as later is not built
+yet and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Run that covers it
+   * - E1
+     - The released tap_mirror holds its own 490 ohm pair, so three taps and a summing pair put
+       122 ohm on the node and the main tap's gain falls from 0.744 to 0.19 V/V at ss_cold.
+     - blocking
+     - A load-free output mirror cell, 1:1 for the main tap and 1:3 for the side taps, and one
+       summing load with the only 490 ohm pair. The model sums the three taps' currents into
+       that one pair, with the side taps at a third.
+     - The ``adapt`` bench, whose tap poles come from a block run of the core and mirror loaded by
+       the equalizer's node. The gain and common-mode rows of the equalizer on transistors come
+       with the summing load (later step).
+   * - E2
+     - A bleed for two full taps adds 110 to 170 fF, the node reaches about 305 fF and the
+       bandwidth falls under 600 MHz at ss_hot; the adapted eye would be judged on the tap's
+       200 fF bench node instead.
+     - serious
+     - Side taps at 1:3, a bleed of about 0.47 mA that copies their DC, and a node of at most
+       200 fF from sized devices. The ``adapt`` bench loads the mirror with 155 fF a side beside
+       the mirror's own drains and states it (``node_load_ff``).
+     - ``adapted_eye`` at every corner; the summing bench that prints the node capacitance
+       comes with the summing load (later step).
+   * - E3
+     - The update w += mu sign(e) d climbs the error, the main tap and dLev share one product
+       with no fixed scale, and a wrapping accumulator jumps from full positive to full negative
+       code.
+     - blocking
+     - The side taps descend the error and dLev follows the main cursor, the main tap holds its
+       fixed full positive code from reset, and every accumulator saturates. The model, the
+       logic and its vectors share the rule of ``model/lms.py``.
+     - ``lms_bench`` (model against the RTL, bit for bit); ``adapted_eye`` from reset at every
+       corner; ``tests/test_adaptive.py`` (zero-forcing codes on a known three-cursor channel,
+       saturation at the code end) and ``tests/test_lms.py`` (hand-worked updates with
+       saturation at both ends).
+   * - E4
+     - One error slicer at a fixed +dLev cannot compare against d dLev, so updating on every
+       bit turns the side taps into a random walk; a model that computes sign(y - d dLev) would
+       pass with an error the circuit cannot make. The dLev DAC's 0.6 V common mode would leave
+       a PMOS reference pair about 0.38 V of Vsg at ss_cold.
+     - serious
+     - Only bits with d = +1 update, against +dLev, in the model, the logic and the vectors
+       alike. The dLev DAC's output sits at the slicers' 0.35 V input common mode.
+     - ``lms_bench`` and ``adapted_eye``; the slicer bench on transistors comes with the slicers
+       (later step).
+   * - E5
+     - The delay budget was off by two: 26 first-order stages give 425 MHz after two UI, and
+       even 600 MHz costs about 11% of eye.
+     - serious
+     - The first-order cascade is ruled out, and the model study sets the delay budget before
+       the topology is chosen. The study found the plan's 25% and 0.94 GHz short of the 110 mV
+       aim (104.2 mV worst), so the budget is 15% and 1.25 GHz (116.7 mV worst).
+     - doc/equalizer_budget.rst (``make study``); ``adapted_eye`` with the delay sections at the
+       edge of that budget, both forms and both signs of the error.

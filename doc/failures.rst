@@ -223,3 +223,36 @@ library together delete each other's file, and the loser exits with status 1. Th
 together failed 7 times in 60 on this machine. ``layout/kit.py`` now loads the library through a
 temporary folder of its own for each process; 60 loads in threes then gave no failure, and
 ``tests/test_kit_import.py`` starts three loads together four times.
+
+LMS logic stepping the side taps with each other's decision
+-----------------------------------------------------------
+The first cut of ``rtl/lms_logic.sv`` took its update snapshot as ``{decisions, errors[1]}``
+into ``{later, current, earlier, error}``. The newest decision sits at index 0 of the capture
+register, so the concatenation put d(n-1) into ``later`` and d(n+1) into ``earlier``, and the pre
+tap was stepped by d(n-1) and the post tap by d(n+1). The Icarus testbench against the model's
+vectors reported 204 failures on 3000 random bits. The snapshot now names each bit,
+``{decisions[0], decisions[1], decisions[2], errors[1]}``, and the bench reports 0 failures. The
+planted fault ``lms_post_uses_later_bit`` keeps a slip of the same kind in the tests.
+
+Delay budget of the plan under the eye's aim
+--------------------------------------------
+The plan gave each delay section a tolerance of 25% and a bandwidth of at least 0.94 GHz after
+two sections. On the model from reset, with every corner's node-loaded tap, the worst adapted eye
+over both delay forms and both signs of the error was 104.2 mV (all-pass sections, 25% late),
+under the 110 mV aim that leaves room for the circuits the model does not hold. The all-pass
+form loses more than the sampled form, because its group delay falls at high frequency and the
+post tap's code runs to -28 of 31 to make up for it. The budget is now 15% and 1.25 GHz, which
+gives 116.7 mV (doc/equalizer_budget.rst, ``make study``).
+
+Update clock rooted at the divider register
+-------------------------------------------
+With the update clock taken straight from the Johnson divider's last flop, the clock tree started
+at that register, so the divider's own feedback ran through clock buffers and the resizer put a
+buffer into the tree, which left a 0.35 ns hold miss. The update clock is now the divider's last
+stage ANDed with the released reset, which also holds it low in reset, and the generated clock of
+``flow/constraint.sdc`` sits on that gate's output. The snapshot registers then missed hold by
+0.1 to 0.4 ns at the slow corner, because the update clock reaches them about 0.75 ns after the
+bit clock while the capture register shifts on it, and the flow's two-corner hold repair gave up
+on misses that the fast corner does not have. ``flow/post_cts.tcl`` adds delay cells on the four
+snapshot inputs until they hold by 0.1 ns at the slow corner. Taking the snapshot on the bit
+clock with an enable would remove the crossing and these cells.

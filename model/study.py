@@ -20,6 +20,7 @@ from model.tap import TapModel
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "equalizer_budget.rst"
+PLOT = ROOT / "doc" / "equalizer_adaptation.png"
 AIM_MV = 110
 
 DELAY_ERRORS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
@@ -228,8 +229,58 @@ def write(records, models, commit):
                          slowest, str(max(r['dither'] for r in runs))])
     lines += table(["mu (LSB)", "Divider", "Eye mV", "Converged us", "Dither"], rows)
 
+    # List every run
+    lines += ["Every run", "---------", "",
+              "Each run of the study with its settings, its adapted eye, its convergence time from reset and the",
+              "peak-to-peak dither of the pre and post codes over the judged bits.", ""]
+    rows = []
+    for key, record in records.items():
+        sweep, corner = key[0], key[1]
+        logic, delay = budget.LOGIC, ("allpass", budget.DELAY_TOLERANCE, budget.DELAY_BANDWIDTH_HZ / 1e9)
+        if sweep == "error":
+            delay = (key[2], key[3], IDEAL_BANDWIDTH_GHZ)
+        elif sweep == "bandwidth":
+            delay = (key[2], 0.0, key[3])
+        elif sweep == "bits":
+            logic = dataclasses.replace(logic, bits=key[2])
+        elif sweep == "mu":
+            logic = dataclasses.replace(logic, fraction=key[2], divider_log2=key[3])
+        else:
+            delay = (key[4], key[5] * key[2], key[3])
+        converged = "never" if record["convergence"] is None else f"{record['convergence']:.1f}"
+        rows.append([sweep, corner, delay[0], f"{100 * delay[1]:+.0f}%", f"{delay[2]:g}", str(logic.bits),
+                     f"1/{2**logic.fraction}", str(logic.divider), f"{record['eye']:.1f}", converged,
+                     str(record["dither"]), " ".join(str(code) for code in record["codes"])])
+    lines += table(["Sweep", "Corner", "Form", "Error", "GHz", "Bits", "mu", "Divider", "Eye mV", "Conv. us",
+                    "Dither", "Codes"], rows)
+
     OUTPUT.write_text("\n".join(lines).rstrip() + "\n")
     print(f"study: wrote {OUTPUT.relative_to(ROOT)}")
+
+
+def plot(models, commit):
+    """Codes from reset at every corner, all-pass sections late at the edge of the budget."""
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+
+    figure, axes = pyplot.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
+    for corner, model in models.items():
+        result = Equalizer(model, budget.edge_settings("allpass")).adapt()
+        time_us = 1e6 * result.update_bits * UI
+        for axis, column in zip(axes, range(3)):
+            axis.plot(time_us, result.codes[:, column], linewidth=0.8, label=corner)
+    for axis, name in zip(axes, ("pre code", "post code", "dLev code")):
+        axis.set_ylabel(name)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(ncol=5, fontsize=7, loc="upper right")
+    axes[-1].set_xlabel("time from reset (us)")
+    axes[-1].set_xlim(0, 60)
+    figure.suptitle(f"Adaptation from reset, model at commit {commit}, all-pass delay "
+                    f"+{100 * budget.DELAY_TOLERANCE:.0f}% at {budget.DELAY_BANDWIDTH_HZ / 1e9:g} GHz", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(PLOT, dpi=72)
+    print(f"study: wrote {PLOT.relative_to(ROOT)}")
 
 
 def main():
@@ -239,7 +290,9 @@ def main():
     arguments = parser.parse_args()
     try:
         models = {corner: TapModel.load(arguments.models / f"{corner}.json") for corner in CORNERS}
-        write(study(models), models, arguments.commit or commit_name())
+        commit = arguments.commit or commit_name()
+        write(study(models), models, commit)
+        plot(models, commit)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

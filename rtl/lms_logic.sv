@@ -57,8 +57,10 @@ module lms_logic #(
         else
             johnson <= {johnson[DIVIDER/2-2:0], ~johnson[DIVIDER/2-1]};
 
+    // Hold the update clock low while the logic is in reset
+    // The gate also keeps the counter's feedback off the update clock tree, whose root is the gate's output.
     logic update_clock;
-    assign update_clock = johnson[DIVIDER/2-1];
+    assign update_clock = johnson[DIVIDER/2-1] & reset_n;
 
     // Take d(n+1), d(n), d(n-1) and e(n) once an update period
     // The newest bit enters the shift registers at index 0, so d(n+1) is decisions[0].

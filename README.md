@@ -202,7 +202,85 @@ gates, the core drives tap_mirror, and tap_mirror sees the core's cascode drains
 whole tap's ac response and prints the model's and the transistors' bandwidth and gain with their
 errors, and runs 10^5 bits of PRBS7 through 350 m of OM1 fibre (`model/channel.py`) and a three-tap
 equalizer of the corner's model (`model/equalizer.py`). `make model-speed` runs 10^6 bits through
-the equalizer and prints its speed (10.1 s, `.ci/run` on db1f394).
+the equalizer and prints its speed (10.1 s, `.ci/run` on db1f394), then 10^6 bits of the adaptive
+equalizer from reset (about 3.7 x 10^6 bits per second on one core, `make model-speed` on 7fa3d8f),
+which takes the data, the fibre and the taps in their periodic steady state over one PRBS7 period.
+
+## Adaptive equalizer
+
+The tap is one of three in a feed-forward equalizer. The pre tap takes the received data directly
+and the main and post taps take it through one and two delay sections of one UI. The three
+products are summed on one 490 ohm pair, where a data slicer (at 0) and an error slicer (at
++dLev) sample the sum at the bit clock, and sign-sign LMS logic steps the weight DACs of the pre
+and post taps and the dLev DAC. The main tap holds a fixed full positive code. Only the model and
+the logic are built so far; the DAC, the delay sections, the load-free mirrors with the summing
+load and the slicers are open items in `signoff/pending`, and `signoff/ffe.toml` signs off what
+is built.
+
+`model/adaptive.py` is the equalizer as equations: the fibre, the two delay sections of
+`model/delay.py` (all-pass or sampled, with a delay error and a bandwidth), the three tap models
+with 1:1 and 1:3 output mirrors into one node, the DAC quantisation with symmetric ends, the
+slicers and the update rule of `model/lms.py`:
+
+    only on bits with d(n) = +1:   s = sign(y(n) - dLev)
+    pre -= mu s d(n+1)      post -= mu s d(n-1)      dLev += mu_L s      (saturating)
+
+The `adapt` bench (`python3 -m model.adapt`) builds each corner's tap model from block runs on the
+extracted leaf cells, with the mirror's outputs loaded by the equalizer's node (155 fF a side
+beside the mirror's own drains, within the node's 200 fF), adapts from reset over 2 x 10^5 bits
+of PRBS7 through 350 m of OM1 with both delay forms at both edges of their budget, and prints the
+worst vertical eye over the last 10^4 bits. `make study` runs the budget study outside CI and
+writes doc/equalizer_budget.rst and doc/equalizer_adaptation.png.
+
+| Budget (doc/equalizer_budget.rst) | Value |
+|---|---|
+| Weight DAC | 6 bits, codes -31 to +31, settles to half an LSB within 25.6 ns |
+| dLev DAC | 6 bits of 4 mV, start code 0 |
+| mu, update rate | 1/8 LSB a step, one update every 32 bits |
+| Delay section | 1 UI within 15%, at least 1.25 GHz after two sections |
+
+`rtl/lms_logic.sv` is the logic in SystemVerilog. A two-flop reset release, a capture shift
+register on the bit clock with no logic between its flops, a Johnson divider on the falling edge
+that gives the update clock, a snapshot of d(n+1), d(n), d(n-1) and e(n) on the update clock's
+rising edge and the saturating accumulators on its falling edge.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk | in | bit clock, 1.25 GHz |
+| rst_n | in | active-low reset; codes go to pre = post = 0 and dLev = 0 |
+| d | in | data decision, 1 for +1 |
+| e | in | error sign, 1 where the sample lies above +dLev |
+| code_pre, code_post | out | signed 6-bit DAC codes |
+| code_dlev | out | unsigned 6-bit dLev code |
+
+`tb/lms_tb.sv` is its self-checking Icarus testbench. `python3 -m tb.lms_bench` writes vectors
+from a seeded model run at tt (decisions, error signs and the model's codes after each update),
+runs the testbench on them with a reset at start-up and one in the middle of the run, and prints
+the mismatches and the output bits that are X or Z after reset. A vectors file that is missing,
+truncated or garbled stops the bench with an error.
+
+| Row of signoff/ffe.toml | Figure | Run |
+|---|---|---|
+| adapted_eye | 143.3 (tt), 116.7 (ss_hot), 120.9 (ss_cold), 167.1 (ff_cold), 130.0 (ff_hot) mV | model, `adapt` bench, RESULT_RUN |
+| lms_bench_failures, lms_reset_unknowns | 0 and 0 | RTL in Icarus, `lms_bench`, RESULT_RUN |
+| lms_setup_slack_slow, lms_hold_slack_slow | 0.041 and 0.213 ns | routed block, `lms_flow`, RESULT_RUN |
+| lms_setup_slack_fast, lms_hold_slack_fast | 0.259 and 0.116 ns | routed block, `lms_flow`, RESULT_RUN |
+| lms_route_violations | 0 | routed block, `lms_flow`, RESULT_RUN |
+
+`flow/run.sh` runs the kit's stock OpenROAD flow on the logic with both the slow (1.08 V, 125 C)
+and the fast (1.32 V, -40 C) Liberty, the bit clock at 800 ps, the update clock generated on the
+gate after the divider, a 5% derate and a 50 ps hold margin, and the ihp-sg13g2 settings for the
+clock tree's fanout and the routing tracks. The `lms_flow` bench (`python3 flow/lms_flow.py`) runs
+it and times the routed block with one Liberty file at a time, the extraction scaled by 1.11 and
+0.89. The block is 117 x 117 um with 363 cells (53 registers), and the flow takes about 100 s on
+two cores. After the clock tree, `flow/post_cts.tcl` adds delay cells on the four snapshot inputs
+until they hold at the slow corner, because the update clock reaches them about 0.75 ns after the
+bit clock, and the two-corner session's own hold repair gives the fast corner the slow corner's
+latency up to the divider. `python3 flow/picture.py` draws doc/lms_logic.png.
+
+![Routed LMS logic](doc/lms_logic.png)
+
+![Adaptation from reset](doc/equalizer_adaptation.png)
 
 ## Running it
 
@@ -210,7 +288,12 @@ You need the `signoff` command, which is the project's sign-off tool, ngspice 45
 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. Today the run of `signoff/tap.toml` ends with `SIGNOFF OPEN`, because the data
 common-mode row is out of reach and stays in `signoff/pending`; the runs of `signoff/drawn.toml`
-and `signoff/assembly.toml` end with `SIGNOFF PASS`.
+and `signoff/assembly.toml` end with `SIGNOFF PASS`, and the run of `signoff/ffe.toml` ends with
+`SIGNOFF OPEN` because the weight DAC's two rows wait for the DAC.
+
+Besides ngspice, the equalizer's logic needs Icarus Verilog 13 (`iverilog`, `vvp`; Debian's 12
+cannot read the testbench's vectors), Yosys, OpenROAD and the stock OpenROAD flow under
+`$FLOW_HOME` with its ihp-sg13g2 platform.
 
 Run the main job, the whole tap on PRBS7 at the typical corner, which prints the eye:
 
@@ -242,10 +325,13 @@ checks that the generated decks are current, builds the tables and runs `make ch
 | cells/ | the four leaf cells and the top cell, hand-written SPICE |
 | benches/ | one ngspice deck a bench, the testbench harness `tap_dut.inc` and the deck generators |
 | measure/ | the measurement code that the benches run as post scripts |
-| model/ | the behavioural model, its parameters from block runs, the model bench, the fibre and the equalizer |
+| model/ | the behavioural model, its parameters from block runs, the model bench, the fibre, the equalizer, the adaptive equalizer with its delay sections and LMS rule, the adapt bench, the budgets and their study |
+| rtl/ | the sign-sign LMS logic in SystemVerilog |
+| tb/ | its self-checking Icarus testbench and the `lms_bench` runner |
+| flow/ | the stock OpenROAD flow's configuration, constraints and scripts for the logic, and the `lms_flow` bench |
 | datasheet/ | the scripts of `make datasheet` and the configuration of the published-form bench |
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
-| signoff/ | the configurations (the tap's rows, the drawn leaf cells, the assembled tap), the locked limits of the tap and the equalizer, and the open items |
+| signoff/ | the configurations (the tap's rows, the drawn leaf cells, the assembled tap, the equalizer's adaptation and logic), the locked limits of the tap and the equalizer, and the open items |
 | crossings/ | the configuration of the crossing runs and the script that writes doc/crossings.rst |
 | layout/ | the layout script of each leaf cell and of the assembled tap, their shared helpers, the rule script and the picture script |
 | tests/ | pytest cases, their ngspice decks and drawn rule cases in tests/cases, and the planted faults in tests/faults |
@@ -277,11 +363,11 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the data common-mode row at the corners and at the crossings, and the
-parts of the adaptive three-tap equalizer that are not built yet: the sign-sign LMS logic with its
-bench and flow, the adaptation in the model, the weight DAC, the delay sections, the summing load
-and the slicers. Its locked rows are already in `signoff/ffe.limits.toml`, whose configuration
-comes with the logic and the model.
+At this commit those are the data common-mode row at the corners and at the crossings, the two
+locked DAC rows of `signoff/ffe.toml`, and the parts of the adaptive three-tap equalizer that are
+not built yet: the weight DAC, the delay sections, the load-free mirrors with the summing load,
+and the slicers with the dLev DAC. The run of `signoff/ffe.toml` therefore ends with
+`SIGNOFF OPEN`, with every logic row and the adapted eye met.
 
 One test case fails and stays in as a listed miss that does not fail CI (pytest xfail, strict):
 `tests/test_model.py::test_link_eye_widens` claims that equalization widens the eye, and on the
