@@ -261,11 +261,11 @@ truncated or garbled stops the bench with an error.
 
 | Row of signoff/ffe.toml | Figure | Run |
 |---|---|---|
-| adapted_eye | 143.3 (tt), 116.7 (ss_hot), 120.9 (ss_cold), 167.1 (ff_cold), 130.0 (ff_hot) mV | model, `adapt` bench, RESULT_RUN |
-| lms_bench_failures, lms_reset_unknowns | 0 and 0 | RTL in Icarus, `lms_bench`, RESULT_RUN |
-| lms_setup_slack_slow, lms_hold_slack_slow | 0.041 and 0.213 ns | routed block, `lms_flow`, RESULT_RUN |
-| lms_setup_slack_fast, lms_hold_slack_fast | 0.259 and 0.116 ns | routed block, `lms_flow`, RESULT_RUN |
-| lms_route_violations | 0 | routed block, `lms_flow`, RESULT_RUN |
+| adapted_eye | 143.3 (tt), 116.7 (ss_hot), 120.9 (ss_cold), 167.1 (ff_cold), 130.0 (ff_hot) mV | model, `adapt` bench, `signoff run signoff/ffe.toml` on bce804e |
+| lms_bench_failures, lms_reset_unknowns | 0 and 0 | RTL in Icarus, `lms_bench`, `signoff run signoff/ffe.toml` on bce804e |
+| lms_setup_slack_slow, lms_hold_slack_slow | 0.041 and 0.213 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
+| lms_setup_slack_fast, lms_hold_slack_fast | 0.259 and 0.116 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
+| lms_route_violations | 0 | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
 
 `flow/run.sh` runs the kit's stock OpenROAD flow on the logic with both the slow (1.08 V, 125 C)
 and the fast (1.32 V, -40 C) Liberty, the bit clock at 800 ps, the update clock generated on the
