@@ -1,12 +1,12 @@
 """Adaptation bench: the equalizer's model at one corner, from reset."""
 
-import math
 import sys
 from pathlib import Path
 
 from measure import MeasureError
 from model import ModelError, budget
 from model.adaptive import Equalizer
+from model.bench import print_figures
 from model.blocks import build_model, environment
 from model.channel import UI
 from model.delay import FORMS
@@ -55,12 +55,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in values.items():
-        if not math.isfinite(value):
-            print(f"error: the figure {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(values)
 
 
 if __name__ == "__main__":

@@ -73,6 +73,17 @@ def equalizer_figures(model):
     return figures
 
 
+def print_figures(figures):
+    """Print each figure as name = value, or fail on the first that is not finite."""
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"error: the figure {name} is not finite", file=sys.stderr)
+            return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main():
     try:
         corner, folder, header, netlist = environment()
@@ -86,12 +97,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"error: the figure {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(figures)
 
 
 if __name__ == "__main__":
