@@ -183,7 +183,7 @@ class Equalizer:
         updates = (settings.bits - 2 - lms.divider // 2) // lms.divider
         update_bits = np.array([lms.update_bit(j) for j in range(updates)])
         history = np.empty((updates, 3), dtype=int)
-        pre, post, level = state.codes
+        pre, post, level = reset_codes = state.codes
         for j, bit in enumerate(update_bits.tolist()):
             g_pre, g_post = gain[pre + shift], gain[post + shift]
             y = [fixed[n] + g_pre * pre_part[n] + g_post * post_part[n] + noise_list[n] for n in (bit - 1, bit, bit + 1)]
@@ -192,7 +192,7 @@ class Equalizer:
 
         # Hold each update's codes from one update period on
         start = np.concatenate(([0], update_bits + lms.divider - 1))
-        held = np.concatenate(([state_reset_codes(lms)], history))
+        held = np.concatenate(([reset_codes], history))
         which = np.searchsorted(start, every, side="right") - 1
         pre_bits, post_bits, level_bits = held[which, 0], held[which, 1], held[which, 2]
         y = self.output(every, pre_bits, post_bits, noise)
@@ -205,13 +205,13 @@ class Equalizer:
         eye = self.eye(y[judged], sent)
         scan = [self.eye(self.output(judged, pre_bits[judged], post_bits[judged], noise[judged], offset), sent)
                 for offset in range(-settings.samples_per_ui // 2, settings.samples_per_ui // 2 + 1)]
-        medians = np.median(history[update_bits >= judged[0]], axis=0).round().astype(int)
+        tail = history[update_bits >= judged[0]]
+        medians = np.median(tail, axis=0).round().astype(int)
         frozen = self.output(judged, np.full(judged.size, medians[0]), np.full(judged.size, medians[1]), noise[judged])
 
         # Find when the codes first come within a band around their judged medians
         inside = np.flatnonzero(np.all(np.abs(history - medians) <= BAND_CODES, axis=1))
         convergence = int(update_bits[inside[0]]) if inside.size else settings.bits
-        tail = history[update_bits >= judged[0]]
         return Adaptation(
             eye_mv=1e3 * eye, eye_best_mv=1e3 * max(scan), eye_frozen_mv=1e3 * self.eye(frozen, sent),
             codes=history, update_bits=update_bits, decisions=decisions, errors=errors,
@@ -226,10 +226,6 @@ class Equalizer:
         if not ones.any() or not zeros.any():
             raise ModelError("the judged bits hold no ones or no zeros")
         return float(y[ones].min() - y[zeros].max())
-
-
-def state_reset_codes(lms):
-    return LmsState(lms).codes
 
 
 def record(settings, bits, seed, model=None):
