@@ -261,19 +261,19 @@ truncated or garbled stops the bench with an error.
 
 | Row of signoff/ffe.toml | Figure | Run |
 |---|---|---|
-| adapted_eye | 143.3 (tt), 116.7 (ss_hot), 120.9 (ss_cold), 167.1 (ff_cold), 130.0 (ff_hot) mV | model, `adapt` bench, `signoff run signoff/ffe.toml` on bce804e |
-| lms_bench_failures, lms_reset_unknowns | 0 and 0 | RTL in Icarus, `lms_bench`, `signoff run signoff/ffe.toml` on bce804e |
-| lms_setup_slack_slow, lms_hold_slack_slow | 0.041 and 0.213 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
-| lms_setup_slack_fast, lms_hold_slack_fast | 0.259 and 0.116 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
-| lms_route_violations | 0 | routed block, `lms_flow`, `signoff run signoff/ffe.toml` on bce804e |
+| adapted_eye | 143.3 (tt), 116.7 (ss_hot), 120.9 (ss_cold), 167.1 (ff_cold), 130.0 (ff_hot) mV | model, `adapt` bench, `signoff run signoff/ffe.toml` in `.ci/run` on f562c1d |
+| lms_bench_failures, lms_reset_unknowns | 0 and 0 | RTL in Icarus, `lms_bench`, `signoff run signoff/ffe.toml` in `.ci/run` on f562c1d |
+| lms_setup_slack_slow, lms_hold_slack_slow | 0.041 and 0.213 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` in `.ci/run` on f562c1d |
+| lms_setup_slack_fast, lms_hold_slack_fast | 0.259 and 0.116 ns | routed block, `lms_flow`, `signoff run signoff/ffe.toml` in `.ci/run` on f562c1d |
+| lms_route_violations | 0 | routed block, `lms_flow`, `signoff run signoff/ffe.toml` in `.ci/run` on f562c1d |
 
 `flow/run.sh` runs the kit's stock OpenROAD flow on the logic with both the slow (1.08 V, 125 C)
 and the fast (1.32 V, -40 C) Liberty, the bit clock at 800 ps, the update clock generated on the
 gate after the divider, a 5% derate and a 50 ps hold margin, and the ihp-sg13g2 settings for the
 clock tree's fanout and the routing tracks. The `lms_flow` bench (`python3 flow/lms_flow.py`) runs
 it and times the routed block with one Liberty file at a time, the extraction scaled by 1.11 and
-0.89. The block is 117 x 117 um with 363 cells (53 registers), and the flow takes about 100 s on
-two cores. After the clock tree, `flow/post_cts.tcl` adds delay cells on the four snapshot inputs
+0.89. The routed block is 117 x 117 um with 363 cells (53 registers), and the flow took 96 s on
+two cores (`lms_flow` in `.ci/run` on f562c1d). After the clock tree, `flow/post_cts.tcl` adds delay cells on the four snapshot inputs
 until they hold at the slow corner, because the update clock reaches them about 0.75 ns after the
 bit clock, and the two-corner session's own hold repair gives the fast corner the slow corner's
 latency up to the divider. `python3 flow/picture.py` draws doc/lms_logic.png.
