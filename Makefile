@@ -3,8 +3,10 @@
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# Every leaf cell with a layout script is drawn; the top cell tap is assembled from them
-DRAWN := $(sort $(basename $(notdir $(wildcard layout/tap_*.py))))
+# Every leaf cell with a layout script is drawn; the top cell tap is assembled from its leaves
+LEAVES := $(sort $(basename $(notdir $(wildcard layout/tap_*.py))))
+BLOCKS := $(basename $(notdir $(wildcard layout/weight_dac.py)))
+DRAWN := $(LEAVES) $(BLOCKS)
 ASSEMBLY := $(if $(wildcard layout/tap.py),tap)
 
 .PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed study datasheet rejection clean
@@ -35,8 +37,8 @@ build/sizing/.done: sizing/sweep.py signoff/tap.limits.toml | deps
 
 # The drawn cells' port capacitance comes from their extraction
 size: build/sizing/.done deps layout
-	signoff extract signoff/tap.toml $(DRAWN)
-	python3 -m sizing.size --extracted $(DRAWN:%=build/extracted/%.spice)
+	signoff extract signoff/tap.toml $(LEAVES)
+	python3 -m sizing.size --extracted $(LEAVES:%=build/extracted/%.spice)
 
 # Layout of the drawn cells, from the kit's PCells
 layout: $(DRAWN:%=build/gds/%.gds) $(ASSEMBLY:%=build/gds/%.gds)
@@ -44,7 +46,7 @@ layout: $(DRAWN:%=build/gds/%.gds) $(ASSEMBLY:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py layout/kit.py | deps
 	python3 layout/$*.py $@
 
-build/gds/tap.gds: $(DRAWN:%=build/gds/%.gds)
+build/gds/tap.gds: $(LEAVES:%=build/gds/%.gds)
 
 # The project's own measurement of LU.b and the wide-line spacings
 rules: layout

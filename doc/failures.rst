@@ -256,3 +256,13 @@ bit clock while the capture register shifts on it, and the flow's two-corner hol
 on misses that the fast corner does not have. ``flow/post_cts.tcl`` adds delay cells on the four
 snapshot inputs until they hold by 0.1 ns at the slow corner. Taking the snapshot on the bit
 clock with an enable would remove the crossing and these cells.
+
+Weight DAC settling held up by its reference
+--------------------------------------------
+The first weight DAC mirrored iref 1:1 into a PMOS diode of eight array units. When the code
+stepped from -1 to -31, most switch nodes rose by about 0.18 V together and kicked the shared
+gate line through the units' Cgd. The diode's 0.2 mS against the 4.8 pF of 72 unit gates gave a
+recovery time constant near 24 ns, so that step took 22.5 ns to settle to half an LSB at ff_hot
+(schematic, DAC alone into 300 fF a side), against the 25.6 ns update period. The diode now has 32
+units fed with four times iref, which gives 0.8 mS and a time constant near 8 ns, and the same
+step settles in 8.1 ns at ff_hot for 60 uA more a DAC.

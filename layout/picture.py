@@ -67,13 +67,14 @@ def main(gds, png):
     view.set_config("default-text-size", f"{height}")
     view.max_hier()
 
-    # Render at the layout's aspect ratio
+    # Render at the layout's aspect ratio, the longer side WIDTH pixels
     frame = top.dbbox().enlarged(height, height)
     view.zoom_box(frame)
-    rows = min(max(round(WIDTH * frame.height() / frame.width()), 200), 2400)
-    view.save_image_with_options(str(png), WIDTH, rows, 0, 1, 0, frame, False)
+    aspect = frame.height() / frame.width()
+    columns, rows = (WIDTH, max(round(WIDTH * aspect), 200)) if aspect <= 1 else (max(round(WIDTH / aspect), 200), WIDTH)
+    view.save_image_with_options(str(png), columns, rows, 0, 1, 0, frame, False)
     add_metadata(png, {"Title": f"Layout of {gds.name}", "Software": "layout/picture.py", "Source": str(gds)})
-    print(f"picture.py: {png} ({WIDTH} x {rows} px, {png.stat().st_size / 1024:.0f} kB) from {gds}")
+    print(f"picture.py: {png} ({columns} x {rows} px, {png.stat().st_size / 1024:.0f} kB) from {gds}")
 
 
 if __name__ == "__main__":

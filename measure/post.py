@@ -10,6 +10,7 @@ import numpy as np
 
 from measure import MeasureError
 from measure.ac import ac_figures, feedthrough_figures
+from measure.dac import gain_figures, settling, settling_figures, transfer_figures
 from measure.eye import eye_figures
 from measure.inl import inl_figures
 from measure.loop import bias_loop_figures
@@ -56,7 +57,28 @@ def startup(raw):
     return startup_figures(real_vector(raw, "time"), nodes)
 
 
-BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, startup)}
+def dac_static(raw):
+    return transfer_figures(real_vector(raw, "code"), real_vector(raw, "output"), real_vector(raw, "mode"))
+
+
+def dac(raw):
+    code = real_vector(raw, "code")
+    figures = transfer_figures(code, real_vector(raw, "output"), real_vector(raw, "mode"))
+    figures.update(gain_figures(code, real_vector(raw, "gain")))
+    return figures
+
+
+def dac_step(raw):
+    static = read_raw(raw.path.parent / "dac_static.raw")
+    bits = [real_vector(raw, f"s{bit}") for bit in range(6)]
+    steps = settling(real_vector(raw, "time"), real_vector(raw, "output"), bits, real_vector(static, "code"),
+                     real_vector(static, "output"))
+    for before, after, seconds in steps:
+        print(f"measure.post: step {before:+d} to {after:+d} settles in {1e9 * seconds:.2f} ns", file=sys.stderr)
+    return settling_figures(steps)
+
+
+BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, startup, dac_static, dac, dac_step)}
 
 
 def raw_path(bench, given):

@@ -96,3 +96,24 @@ cmp -s "$work/a/rtl/lms_logic.sv" "$work/b/rtl/lms_logic.sv" && { echo "error: t
   diff_tree rtl/lms_logic.sv
 } > tests/faults/lms_post_uses_later_bit.patch
 echo "wrote tests/faults/lms_post_uses_later_bit.patch"
+
+# The weight DAC's sign-bit switches wired to the wrong outputs, in the schematic and the layout alike
+rm -rf "$work/a" "$work/b"
+mkdir -p "$work/a/cells" "$work/b/cells" "$work/a/layout" "$work/b/layout"
+cp cells/weight_dac.spice "$work/a/cells/"
+cp layout/weight_dac.py "$work/a/layout/"
+sed -e 's/^XMSP5 wp b5 x5/XMSP5 wn b5 x5/' \
+    -e 's/^XMSN5 wn n5 x5/XMSN5 wp n5 x5/' cells/weight_dac.spice > "$work/b/cells/weight_dac.spice"
+sed -e 's/^    5: (("wp", "b5"), ("wn", "n5")),$/    5: (("wn", "b5"), ("wp", "n5")),/' layout/weight_dac.py > "$work/b/layout/weight_dac.py"
+cmp -s "$work/a/cells/weight_dac.spice" "$work/b/cells/weight_dac.spice" && { echo "error: the DAC netlist edit matched nothing" >&2; exit 1; }
+cmp -s "$work/a/layout/weight_dac.py" "$work/b/layout/weight_dac.py" && { echo "error: the DAC layout edit matched nothing" >&2; exit 1; }
+{
+  echo "Deliberate test bug: the weight DAC's sign-bit switches are wired to the wrong outputs, XMSP5 to wn"
+  echo "and XMSN5 to wp, so the 32 units of the sign bit feed wn where they should feed wp and back."
+  echo "The slip is made in the schematic and in the layout script alike, so LVS still matches."
+  echo "signoff applies it to a copy of the project; the product netlist and layout are never changed."
+  echo "Written by tests/faults/make_patch.sh."
+  echo
+  diff_tree cells/weight_dac.spice layout/weight_dac.py
+} > tests/faults/dac_sign_switches_swapped.patch
+echo "wrote tests/faults/dac_sign_switches_swapped.patch"
