@@ -9,7 +9,7 @@ BLOCKS := $(basename $(notdir $(wildcard layout/weight_dac.py)))
 DRAWN := $(LEAVES) $(BLOCKS)
 ASSEMBLY := $(if $(wildcard layout/tap.py),tap)
 
-.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed study datasheet rejection clean
+.PHONY: all deps generated sizing size layout rules pictures bench-% prbs test check signoff model-speed study datasheet dac-plot rejection clean
 
 all: generated sizing layout test signoff
 
@@ -98,6 +98,10 @@ study: deps layout
 	  cp build/signoff/ffe.sim.adapt/spec/adapt/$$corner/model_node.json build/study/models/$$corner.json; \
 	done
 	python3 -m model.study build/study/models
+
+# The weight DAC's datasheet plot, from the runs of make crossings
+dac-plot: deps
+	python3 -m datasheet.dac $(DATASHEET_OPTIONS)
 
 # Every bench at the corners and crossings of crossings/crossings.toml, outside CI
 .PHONY: crossings

@@ -5,8 +5,7 @@
 
 Vdd vdd 0 {vdd}
 
-* skip the plain Newton start of every operating point: the tap needs gmin stepping from cold
-.option noopiter
+.include $ROOT/benches/dac_nodeset.inc
 
 * code, static
 Vcode vcode 0 0

@@ -5,6 +5,8 @@
 
 Vdd vdd 0 {vdd}
 
+.include $ROOT/benches/dac_nodeset.inc
+
 * code, static for the sweep and 0 in the transient, so that the step sources set the code
 Vcode vcode 0 0
 

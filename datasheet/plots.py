@@ -53,9 +53,9 @@ def new_figure(rows=1, columns=1, **options):
     return figure, figure.subplots(rows, columns, **options)
 
 
-def save(figure, context, name, title, runs_text):
+def save(figure, context, name, title, runs_text, script=SCRIPT):
     """Write the PNG with its footer, in the picture and as text metadata."""
-    footer = f"{SCRIPT}, commit {context.commit}: {runs_text}"
+    footer = f"{script}, commit {context.commit}: {runs_text}"
     text = figure.text(0.008, 0.01, footer, color="0.3", ha="left", va="bottom")
     figure.tight_layout(rect=(0, 0.035, 1, 1))
 
@@ -69,7 +69,7 @@ def save(figure, context, name, title, runs_text):
         raise DatasheetError(f"{name}: the footer is wider than the plot: {footer}")
 
     path = context.out / f"{name}.png"
-    metadata = {"Title": title, "Software": SCRIPT, "Source": footer, "Comment": f"commit {context.commit}"}
+    metadata = {"Title": title, "Software": script, "Source": footer, "Comment": f"commit {context.commit}"}
     figure.savefig(path, dpi=DPI, metadata=metadata)
     size = path.stat().st_size
     if size > MAX_BYTES:

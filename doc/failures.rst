@@ -266,3 +266,11 @@ recovery time constant near 24 ns, so that step took 22.5 ns to settle to half a
 (schematic, DAC alone into 300 fF a side), against the 25.6 ns update period. The diode now has 32
 units fed with four times iref, which gives 0.8 mS and a time constant near 8 ns, and the same
 step settles in 8.1 ns at ff_hot for 60 uA more a DAC.
+
+Planted DAC fault gave no figure
+--------------------------------
+With the sign bit's switches swapped, the DAC's output at -31 lies above its output at +31. The
+first cut of ``measure/dac.py`` refused such a transfer as unreadable, so every run of the fault
+ended in an error and signoff could not count the fault as caught. The measurement now takes the
+LSB from the size of the span and refuses only a span of zero, so the faulty DAC prints its
+figures and fails dac_monotonic with one step against the code at every corner.

@@ -31,6 +31,10 @@ gives every figure at every corner with its source (model, schematic, extracted 
             vcm <----------- tap_bias: stacked-diode iref reference, cascoded stack feed,
                              replica triode stack + 5T OTA --> vcm, nbias
  wp, wn (0.6 V CM) --------> weight pair in tap_core
+       ^
+ weight_dac: code[5:0] --> inverter pairs --> PMOS switch pairs --+--> wp --+-- RL --+
+             iref --> NMOS 1:4 --> 32-unit PMOS diode (pref)      |         |        m -- RM -- vss
+                      64 PMOS units of 2.5 uA, binary-weighted ---+--> wn --+-- RL --+
 ```
 
 Converter 1 (MT1a, MT1b at Vx1) and converter 2 (MT2a, MT2b at Vx2) have crossed drains, so
@@ -48,6 +52,7 @@ and a positive weight (wp above wn) raises Vx1 and lowers Vx2.
 | tap_core | gp gn wp wn vcm nbias pp pn vdd vss | 16 triode units, 16 cascode units, weight pair, two replica stacks, g1/g2 decoupling |
 | tap_bias | iref vcm vrg nbias vdd vss | stacked-diode iref reference and nbias filter, cascoded stack feed with an interleaved PMOS copy, replica triode stack, 5T OTA with a common-centroid pair, vcm decoupling |
 | tap_mirror | pp pn outp outn vdd vss | two split-gate PMOS mirrors of 8 units a device, four rppd units a load |
+| weight_dac | code5 code4 code3 code2 code1 code0 iref wp wn vdd vss | signed 6-bit code (two's complement, -31 to +31) to the tap's weight: 96 PMOS units of 2.5 uA in one common-centroid array (32 of them the reference diode), six PMOS switch pairs with their inverter drivers, an NMOS 1:4 copy of iref, and the rppd load RL, RL, RM |
 
 vrg is the replica gate of the bias loop. It is a port of its own so that a loop-gain probe can
 open the loop in a testbench. The top cell ties it to vcm.
@@ -86,6 +91,8 @@ with the published circuit.
 | model bandwidth against transistors (%) | <= 10 | 1.8 | 1.0 | 2.5 | 2.1 | 3.4 | model against extracted cells |
 | model gain against transistors, 10 MHz (%) | <= 5 | 0.14 | 0.20 | 0.22 | 0.18 | 0.14 | model against extracted cells |
 | equalized eye, 350 m of OM1, three taps (mV) | >= 100 | 138 | 110 | 116 | 165 | 123 | model, 10^5 bits of PRBS7 |
+| full-code gain with the weight DAC, 10 MHz (V/V) | >= 0.7 | 1.032 | 0.943 | 0.893 | 1.106 | 1.178 | extracted DAC and cells, `signoff run signoff/ffe.toml` on the sources of 9488ba7 |
+| steps of the gain against the DAC code | 0 | 0 | 0 | 0 | 0 | 0 | extracted DAC and cells, same run |
 
 The two mismatch rows give mean plus and mean minus 3 sigma, and both sides are held. The
 feedthrough-under-mismatch row belongs to this project, not to the specification: a symmetric
@@ -150,7 +157,7 @@ both weight signs.
 
 ## Layout
 
-`make layout` draws the four leaf cells and the assembled tap into `build/gds/` (never committed).
+`make layout` draws the four leaf cells, the assembled tap and the weight DAC into `build/gds/` (never committed).
 Each cell has one script in `layout/`, and `layout/kit.py` holds the few helpers they share. Every
 device is the kit's own PCell, made through KLayout's Python module one at a time, and every wire
 is an explicit shape.
@@ -162,6 +169,7 @@ is an explicit shape.
 | tap_bias | 99 x 59 um | the 14 iref units of the reference (B), the stack feed (R) and the OTA tail (T) in one common-centroid array of four rows (TRRT, RBXR, RXBR, TRRT), the ten cascode units below them (FFFFCCFFFF), the OTA pair ABBA, MPB and MPT interleaved ABABBABA in one well with the OTA load, the replica stack, and the vcm capacitor over the array |
 | tap_mirror | 51 x 33 um | four PMOS rows of eight units plus dummies, each device with two units a row, the gate resistors beside the well, and the ten load units (P N N P P N N P between dummies) below |
 | tap | 202 x 129 um | tap_core at the origin, tap_mirror north of it, tap_bias west of it and tap_input above tap_bias; every wire between them on Metal5 |
+| weight_dac | 44 x 75 um | the 96 PMOS units in one 8 x 12 common-centroid array inside a ring of dummies (the reference diode and the sign bit in a checkerboard, the lower half the upper half turned by 180 degrees, every group but the two single units centred exactly), the switch pairs in a row below it with each bit's two inverters under its pair, the load pair RL between dummy resistors, RM below it, and the NMOS 1:4 copy of iref as ten units in two rows |
 
 Every matched row has a dummy at each end, every NMOS row has a substrate tie row beside it and
 every PMOS row an n-well tie. The iref units of tap_bias keep the 5 um fingers of the core's tails,
@@ -170,10 +178,11 @@ long, and refolded to 20 um fingers they copied the tails at half the current. E
 (gp/gn, g1/g2, pp/pn, outp/outn, wp/wn) is routed mirror-wise, inside the cells and between them:
 in the assembly gp and gn each run 53.3 um and pp and pn each 24.6 um.
 
-`signoff/drawn.toml` (kind analog) checks DRC, LVS and extraction of the four leaf cells, with one
-block row on each: tap_input's divider (`benches/input.sp`), the core's transconductance at full
-weight (`benches/core.sp`), tap_bias's copy of 4 iref into the replica stack (`benches/bias.sp`)
-and the mirror's pp pole (`benches/mirror.sp`). `signoff/assembly.toml` (kind analog) checks DRC,
+`signoff/drawn.toml` (kind analog) checks DRC, LVS and extraction of the four leaf cells and the
+weight DAC, with one block row on each: tap_input's divider (`benches/input.sp`), the core's
+transconductance at full weight (`benches/core.sp`), tap_bias's copy of 4 iref into the replica
+stack (`benches/bias.sp`), the mirror's pp pole (`benches/mirror.sp`) and the weight DAC's full
+scale on its own (`benches/dac_static.sp`). `signoff/assembly.toml` (kind analog) checks DRC,
 LVS and extraction of the top cell tap, and holds the bandwidth of the assembled tap at tt,
 ss_hot and ff_hot (`benches/ac.sp`). `make rules` runs `layout/rules.py`, the project's own
 measurement of LU.b and of the wide-line spacings, on every cell and on the assembly. `make
@@ -188,6 +197,8 @@ pictures` draws the pictures below with `layout/picture.py`.
 ![tap_bias layout](doc/tap_bias.png)
 
 ![tap_mirror layout](doc/tap_mirror.png)
+
+![weight_dac layout](doc/weight_dac.png)
 
 ## Behavioural model
 
@@ -212,8 +223,8 @@ The tap is one of three in a feed-forward equalizer. The pre tap takes the recei
 and the main and post taps take it through one and two delay sections of one UI. The three
 products are summed on one 490 ohm pair, where a data slicer (at 0) and an error slicer (at
 +dLev) sample the sum at the bit clock, and sign-sign LMS logic steps the weight DACs of the pre
-and post taps and the dLev DAC. The main tap holds a fixed full positive code. Only the model and
-the logic are built so far; the DAC, the delay sections, the load-free mirrors with the summing
+and post taps and the dLev DAC. The main tap holds a fixed full positive code. The model, the logic
+and the weight DAC are built so far; the delay sections, the load-free mirrors with the summing
 load and the slicers are open items in `signoff/pending`, and `signoff/ffe.toml` signs off what
 is built.
 
@@ -280,6 +291,48 @@ latency up to the divider. `python3 flow/picture.py` draws doc/lms_logic.png.
 
 ![Routed LMS logic](doc/lms_logic.png)
 
+### Weight DAC
+
+`cells/weight_dac.spice` turns the logic's signed 6-bit code into the tap's differential weight
+around 0.6 V. It steers binary-weighted PMOS units of Iu = 2.5 uA into a pair
+of rppd loads RL, whose middle node goes to vss through RM. The sign bit is inverted into offset
+binary, and one fixed unit always feeds wn, so
+
+    v(wp) - v(wn) = 2 c Iu RL      (c = -31 to +31, the two ends equal and opposite)
+    common mode   = 32 Iu RL + 64 Iu RM
+
+The sum of the two output currents is the same at every code, so the common mode does not step
+with the code. Iu is copied from iref (NMOS 1:4 into a PMOS diode of 32 array units), so the full
+scale and the common mode both follow the rppd sheet over the corners. The output only drives the tap's
+weight-pair gates, so no DC flows out of the DAC.
+
+`benches/dac.sp` drives the code through 1 kohm a bit from a code voltage, sweeps the DAC's output
+over every code and then runs the released tap's signed 10 MHz gain at each code, with the tap's
+data through 100 ohm a side and 200 fF on each output (`benches/dac_dut.inc`).
+`benches/dac_step.sp` steps the code with 50 ps edges (-1 to 0, 0 to -1, -1 to -31, -31 to +31,
++31 to -31) and prints the settling to half an LSB. Both run on the extracted DAC and tap cells.
+
+| Row of signoff/ffe.toml | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| dac_full_code_gain (V/V) | >= 0.7 | 1.032 | 0.943 | 0.893 | 1.106 | 1.178 |
+| dac_monotonic (steps) | 0 | 0 | 0 | 0 | 0 | 0 |
+| dac_full_scale (mV) | >= 300 | 352.0 | 362.6 | 356.0 | 338.2 | 408.8 |
+| dac_dnl (LSB) | <= 0.5 | 0.006 | 0.027 | 0.017 | 0.004 | 0.006 |
+| dac_inl (LSB) | <= 0.5 | 0.040 | 0.145 | 0.093 | 0.025 | 0.032 |
+| dac_common_mode_low, _high (V) | 0.55 to 0.75 | 0.599 to 0.603 | 0.618 to 0.630 | 0.606 to 0.614 | 0.575 to 0.577 | 0.697 to 0.704 |
+| dac_settling (ns) | <= 25.6 | 5.07 | 5.76 | 4.32 | 4.64 | 8.09 |
+
+These figures are from the extracted DAC and tap cells, `signoff run signoff/ffe.toml` on the
+sources of 9488ba7. The first two rows are the locked rows, the others the project's own. The
+slowest step is -1 to -31, where most switch nodes rise together and kick the units' gate line.
+The DAC alone gives 352.0, 362.6 and 408.8 mV of full scale at tt, ss_hot and ff_hot on its
+extraction (`dac_alone_full_scale` of `signoff/drawn.toml`, same sources). The fault
+`dac_sign_switches_swapped` (the sign bit's switches wired to the wrong outputs, in the netlist
+and the layout script) is caught by dac_monotonic.
+
+The model still takes the weight at full code as 300 mV at every corner, while the DAC gives
+338 to 409 mV, so the model's main tap is a little weaker than the circuit's.
+
 ![Adaptation from reset](doc/equalizer_adaptation.png)
 
 ## Running it
@@ -288,8 +341,8 @@ You need the `signoff` command, which is the project's sign-off tool, ngspice 45
 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. Today the run of `signoff/tap.toml` ends with `SIGNOFF OPEN`, because the data
 common-mode row is out of reach and stays in `signoff/pending`; the runs of `signoff/drawn.toml`
-and `signoff/assembly.toml` end with `SIGNOFF PASS`, and the run of `signoff/ffe.toml` ends with
-`SIGNOFF OPEN` because the weight DAC's two rows wait for the DAC.
+and `signoff/assembly.toml` end with `SIGNOFF PASS`, and so does the run of `signoff/ffe.toml`, which
+signs off the parts of the equalizer built so far.
 
 Besides ngspice, the equalizer's logic needs Icarus Verilog 13 (`iverilog`, `vvp`; Debian's 12
 cannot read the testbench's vectors), Yosys, OpenROAD and the stock OpenROAD flow under
@@ -322,8 +375,8 @@ checks that the generated decks are current, builds the tables and runs `make ch
 
 | Path | Contents |
 |---|---|
-| cells/ | the four leaf cells and the top cell, hand-written SPICE |
-| benches/ | one ngspice deck a bench, the testbench harness `tap_dut.inc` and the deck generators |
+| cells/ | the four leaf cells, the top cell and the weight DAC, hand-written SPICE |
+| benches/ | one ngspice deck a bench, the testbench harnesses `tap_dut.inc` and `dac_dut.inc`, and the deck generators |
 | measure/ | the measurement code that the benches run as post scripts |
 | model/ | the behavioural model, its parameters from block runs, the model bench, the fibre, the equalizer, the adaptive equalizer with its delay sections and LMS rule, the adapt bench, the budgets and their study |
 | rtl/ | the sign-sign LMS logic in SystemVerilog |
@@ -331,9 +384,9 @@ checks that the generated decks are current, builds the tables and runs `make ch
 | flow/ | the stock OpenROAD flow's configuration, constraints and scripts for the logic, and the `lms_flow` bench |
 | datasheet/ | the scripts of `make datasheet` and the configuration of the published-form bench |
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
-| signoff/ | the configurations (the tap's rows, the drawn leaf cells, the assembled tap, the equalizer's adaptation and logic), the locked limits of the tap and the equalizer, and the open items |
+| signoff/ | the configurations (the tap's rows, the drawn leaf cells and weight DAC, the assembled tap, the equalizer's adaptation, logic and weight DAC), the locked limits of the tap and the equalizer, and the open items |
 | crossings/ | the configuration of the crossing runs and the script that writes doc/crossings.rst |
-| layout/ | the layout script of each leaf cell and of the assembled tap, their shared helpers, the rule script and the picture script |
+| layout/ | the layout script of each leaf cell, of the assembled tap and of the weight DAC, their shared helpers, the rule script and the picture script |
 | tests/ | pytest cases, their ngspice decks and drawn rule cases in tests/cases, and the planted faults in tests/faults |
 | doc/ | the datasheet and its generated tables and plots, the design review, the design failures and the records of the data common-mode attempts, the crossing figures and the layout pictures |
 
@@ -356,6 +409,9 @@ accepts an ASCII file cut inside its last number.
 | eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.5 us |
 | pm_deg | 180 deg plus the phase of the return ratio at unit magnitude, from a Tian probe between vcm and vrg |
 | settle_us | last time after the 1 us ramp at which a watched node leaves 1% of its final value |
+| full_scale_mv, dnl_lsb, inl_lsb | the weight DAC's v(wp) - v(wn): the smaller magnitude of its two ends, and its largest DNL and INL against the line through the ends, one LSB being the span over 62 |
+| gain_vv, nonmonotonic_steps (dac) | the tap's signed 10 MHz gain at codes +31 and -31, the smaller magnitude, and the number of the 62 code steps over which the signed gain falls |
+| settle_ns (dac_step) | the longest time from a code edge (the drivers' mid-swing) until v(wp) - v(wn) stays within half an LSB of its static value at the new code |
 
 The noise row is integrated by ngspice's `.noise` from 10 kHz to 1 GHz; the kit's rppd and rhigh
 models were checked to give kT/C thermal noise in `.noise`.
@@ -363,11 +419,11 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the data common-mode row at the corners and at the crossings, the two
-locked DAC rows of `signoff/ffe.toml`, and the parts of the adaptive three-tap equalizer that are
-not built yet: the weight DAC, the delay sections, the load-free mirrors with the summing load,
-and the slicers with the dLev DAC. The run of `signoff/ffe.toml` therefore ends with
-`SIGNOFF OPEN`, with every logic row and the adapted eye met.
+At this commit those are the data common-mode row at the corners and at the crossings, and the
+parts of the adaptive three-tap equalizer that are not built yet: the delay sections, the
+load-free mirrors with the summing load, and the slicers with the dLev DAC. Their rows are not in
+`signoff/ffe.limits.toml` yet, so the run of `signoff/ffe.toml` ends with `SIGNOFF PASS` on what
+is built: the logic, the adapted eye of the model and the weight DAC driving a released tap.
 
 One test case fails and stays in as a listed miss that does not fail CI (pytest xfail, strict):
 `tests/test_model.py::test_link_eye_widens` claims that equalization widens the eye, and on the
