@@ -144,8 +144,7 @@ each converter. They gate nothing. The datasheet has every corner.
 
 Over the five corners and the seven crossings of `crossings/crossings.toml` the gain runs from
 0.746 (ss_cold) to 0.988 V/V (ff_cold), a spread of 1.32, with the four leaf cells extracted
-(`make crossings` in the clean clone of the release, commit 75fd93c, whose circuit is that of
-5ce0aaf; doc/crossings.rst). There the bandwidth is at least 681 MHz (ss_bcs_hot), the INL at most
+(`make crossings` on 3f9b99c, whose tap is that of the release 5ce0aaf; doc/crossings.rst). There the bandwidth is at least 681 MHz (ss_bcs_hot), the INL at most
 2.77% FS (ss_bcs_cold), the THD at most 0.68% (ff_cold), the eye at least 208 mV (ss_hot), the
 bias loop's phase margin at least 65.0 deg (ss_bcs_hot) and the start-up at most 1.58 us
 (ss_cold). The data common mode misses its row at all twelve conditions (0.463 to 0.612 V), and
@@ -330,6 +329,18 @@ extraction (`dac_alone_full_scale` of `signoff/drawn.toml`, same sources). The f
 `dac_sign_switches_swapped` (the sign bit's switches wired to the wrong outputs, in the netlist
 and the layout script) is caught by dac_monotonic.
 
+At the carry from -1 to 0 every bit switches, and the output dips by about five LSB for under a
+nanosecond before it settles. At ss_hot the units on the high output keep about 0.23 V of Vsd
+against a vdsat near 0.19 V, which is where the 0.145 LSB of INL comes from.
+
+Over the seven crossings of `crossings/crossings.toml` (`make crossings` on 3f9b99c,
+doc/crossings.rst) the full-code gain stays at 0.748 V/V or more and no step goes against the
+code, but with ss devices and bcs rppd the full scale falls to 296.7 mV (ss_bcs_cold) and the
+common mode to 0.504 V, under the project's own 300 mV and 0.55 V. Both stand in
+`signoff/pending`.
+
+![Weight DAC driving a released tap](doc/datasheet/weight_dac.png)
+
 The model still takes the weight at full code as 300 mV at every corner, while the DAC gives
 338 to 409 mV, so the model's main tap is a little weaker than the circuit's.
 
@@ -419,8 +430,8 @@ models were checked to give kT/C thermal noise in `.noise`.
 ## Open items
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
-At this commit those are the data common-mode row at the corners and at the crossings, and the
-parts of the adaptive three-tap equalizer that are not built yet: the delay sections, the
+At this commit those are the data common-mode row at the corners and at the crossings, the weight
+DAC's full scale and common mode at two crossings, and the parts of the adaptive three-tap equalizer that are not built yet: the delay sections, the
 load-free mirrors with the summing load, and the slicers with the dLev DAC. Their rows are not in
 `signoff/ffe.limits.toml` yet, so the run of `signoff/ffe.toml` ends with `SIGNOFF PASS` on what
 is built: the logic, the adapted eye of the model and the weight DAC driving a released tap.
