@@ -66,8 +66,16 @@ prbs: bench-prbs
 test: deps
 	python3 -m pytest -q tests
 
+# Run the tap's configuration, the longest, beside the others and print its log whole at the end
+LONGEST := signoff/tap.toml
 signoff: deps layout
-	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+	@mkdir -p build/logs
+	@status=0; \
+	signoff run $(LONGEST) > build/logs/$(notdir $(LONGEST)).log 2>&1 & longest=$$!; \
+	for config in $(filter-out $(LONGEST),$(CONFIGS)); do signoff run $$config || status=1; done; \
+	wait $$longest || status=1; \
+	cat build/logs/$(notdir $(LONGEST)).log; \
+	exit $$status
 
 check: test rules signoff
 

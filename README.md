@@ -91,7 +91,7 @@ with the published circuit.
 | model bandwidth against transistors (%) | <= 10 | 1.8 | 1.0 | 2.5 | 2.1 | 3.4 | model against extracted cells |
 | model gain against transistors, 10 MHz (%) | <= 5 | 0.14 | 0.20 | 0.22 | 0.18 | 0.14 | model against extracted cells |
 | equalized eye, 350 m of OM1, three taps (mV) | >= 100 | 138 | 110 | 116 | 165 | 123 | model, 10^5 bits of PRBS7 |
-| full-code gain with the weight DAC, 10 MHz (V/V) | >= 0.7 | 1.032 | 0.943 | 0.893 | 1.106 | 1.178 | extracted DAC and cells, `signoff run signoff/ffe.toml` on the sources of 9488ba7 |
+| full-code gain with the weight DAC, 10 MHz (V/V) | >= 0.7 | 1.031 | 0.943 | 0.893 | 1.106 | 1.178 | extracted DAC and cells, `signoff run signoff/ffe.toml` in the clean-clone `.ci/run` on 6aacbaa |
 | steps of the gain against the DAC code | 0 | 0 | 0 | 0 | 0 | 0 | extracted DAC and cells, same run |
 
 The two mismatch rows give mean plus and mean minus 3 sigma, and both sides are held. The
@@ -313,7 +313,7 @@ data through 100 ohm a side and 200 fF on each output (`benches/dac_dut.inc`).
 
 | Row of signoff/ffe.toml | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| dac_full_code_gain (V/V) | >= 0.7 | 1.032 | 0.943 | 0.893 | 1.106 | 1.178 |
+| dac_full_code_gain (V/V) | >= 0.7 | 1.031 | 0.943 | 0.893 | 1.106 | 1.178 |
 | dac_monotonic (steps) | 0 | 0 | 0 | 0 | 0 | 0 |
 | dac_full_scale (mV) | >= 300 | 352.0 | 362.6 | 356.0 | 338.2 | 408.8 |
 | dac_dnl (LSB) | <= 0.5 | 0.006 | 0.027 | 0.017 | 0.004 | 0.006 |
@@ -321,11 +321,11 @@ data through 100 ohm a side and 200 fF on each output (`benches/dac_dut.inc`).
 | dac_common_mode_low, _high (V) | 0.55 to 0.75 | 0.599 to 0.603 | 0.618 to 0.630 | 0.606 to 0.614 | 0.575 to 0.577 | 0.697 to 0.704 |
 | dac_settling (ns) | <= 25.6 | 5.07 | 5.76 | 4.32 | 4.64 | 8.09 |
 
-These figures are from the extracted DAC and tap cells, `signoff run signoff/ffe.toml` on the
-sources of 9488ba7. The first two rows are the locked rows, the others the project's own. The
+These figures are from the extracted DAC and tap cells, `signoff run signoff/ffe.toml` in the
+clean-clone `.ci/run` on 6aacbaa. The first two rows are the locked rows, the others the project's own. The
 slowest step is -1 to -31, where most switch nodes rise together and kick the units' gate line.
 The DAC alone gives 352.0, 362.6 and 408.8 mV of full scale at tt, ss_hot and ff_hot on its
-extraction (`dac_alone_full_scale` of `signoff/drawn.toml`, same sources). The fault
+extraction (`dac_alone_full_scale` of `signoff/drawn.toml`, same run). The fault
 `dac_sign_switches_swapped` (the sign bit's switches wired to the wrong outputs, in the netlist
 and the layout script) is caught by dac_monotonic.
 
@@ -363,7 +363,8 @@ Run the main job, the whole tap on PRBS7 at the typical corner, which prints the
 
     make prbs
 
-Run the tests (pytest, then `signoff run` on each configuration in `signoff/`):
+Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, the tap's own beside
+the others because it takes longest, with its log printed at the end):
 
     make check
 
