@@ -330,8 +330,10 @@ extraction (`dac_alone_full_scale` of `signoff/drawn.toml`, same run). The fault
 and the layout script) is caught by dac_monotonic.
 
 At the carry from -1 to 0 every bit switches, and the output dips by about five LSB for under a
-nanosecond before it settles. At ss_hot the units on the high output keep about 0.23 V of Vsd
-against a vdsat near 0.19 V, which is where the 0.145 LSB of INL comes from.
+nanosecond before it settles (`dac_step` at tt, extracted, in the plot below). At ss_hot the units
+on the high output keep about 0.23 V of Vsd against a vdsat near 0.19 V (schematic operating point
+at +31, from a one-off deck that is not kept in the project), which is where the 0.145 LSB of INL
+comes from.
 
 Over the seven crossings of `crossings/crossings.toml` (`make crossings` on 3f9b99c,
 doc/crossings.rst) the full-code gain stays at 0.748 V/V or more and no step goes against the
