@@ -97,13 +97,14 @@ model-speed: deps
 	python3 -m model.speed
 
 # Model study of the equalizer's budgets, outside CI: node-loaded tap models at the five
-# corners from the adapt bench, then doc/equalizer_budget.rst
+# corners and the weight DAC's full scale from the adapt bench, then doc/equalizer_budget.rst
 STUDY_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 study: deps layout
 	@mkdir -p build/study/models
 	@set -e; for corner in $(STUDY_CORNERS); do \
 	  signoff sim signoff/ffe.toml adapt --corner $$corner; \
 	  cp build/signoff/ffe.sim.adapt/spec/adapt/$$corner/model_node.json build/study/models/$$corner.json; \
+	  cp build/signoff/ffe.sim.adapt/spec/adapt/$$corner/dac_full_scale.json build/study/models/$$corner.dac.json; \
 	done
 	python3 -m model.study build/study/models
 

@@ -1,7 +1,12 @@
 """Adaptive three-tap equalizer with sign-sign LMS.
 
-The data reaches the pre tap directly and the main and post taps through one and two delay
-sections. Each tap follows the tap model; the main tap's load-free output mirror is 1:1 and the
+With held sections, the data reaches the pre tap through one section and the main and post
+taps through two and three, every section stepping on the same clock edge, so that the taps
+hold x(n+1), x(n) and x(n-1) together from that edge on, each scaled by the sections' gain.
+The edge falls where the received data alone opens widest, and the slicers sample on the same
+edge, just before the sections step. With all-pass sections the pre tap takes the data directly
+and the main and post taps through one and two sections, and the slicers sample where the main
+cursor peaks. Each tap follows the tap model; the main tap's load-free output mirror is 1:1 and the
 side taps' are 1:3, and all three drive one 490 ohm pair, whose pole the block run gives. The
 slicers sample the sum y at the bit clock, at the phase where the main cursor peaks:
 
@@ -9,7 +14,7 @@ slicers sample the sum y at the bit clock, at the phase where the main cursor pe
     g_k = a_in HP(u_k),  h_k = g_k + k3 g_k^3,  P = 1 / ((1 + s / w_pp) (1 + s / w_out))
 
 with u_k the data at tap k and r_k its mirror ratio. A weight holds its DAC code, w = w_fs
-code / code_max, from one update period after the update that set it, so that the DAC has
+code / code_max, with w_fs the weight DAC's full scale at the corner, from one update period after the update that set it, so that the DAC has
 settled. Because G(w_k) steps only between updates, it multiplies the filtered h_k: the first
 pole time constant after a step (about 0.15 ns) is taken at the new weight.
 
@@ -29,7 +34,7 @@ from model import ModelError
 from model.channel import LINK, UI
 from model.delay import DelaySection
 from model.lms import LmsSettings, LmsState
-from model.tap import high_pass
+from model.tap import TYPICAL, high_pass
 
 PERIOD = 127
 AMPLITUDE = 0.15
@@ -101,17 +106,25 @@ class Equalizer:
         frequency = np.fft.rfftfreq(sent.size, step)
         received = np.fft.irfft(np.fft.rfft(sent) * channel.response(frequency), sent.size)
 
-        # Delay the data for the main and post taps
-        first_phase = samples // 2
-        second_phase = (first_phase + int(round(settings.delay.delay / step))) % samples
-        main_in = settings.delay.apply(received, samples, first_phase)
-        post_in = settings.delay.apply(main_in, samples, second_phase)
+        # Hold the data for all three taps on one edge, or delay it for the main and post taps
+        self.edge_phase = None
+        if settings.delay.form == "held":
+            self.edge_phase = self.data_phase(received)
+            pre_in = settings.delay.apply(received, samples, self.edge_phase)
+            main_in = settings.delay.apply(pre_in, samples, self.edge_phase)
+            post_in = settings.delay.apply(main_in, samples, self.edge_phase)
+        else:
+            first_phase = samples // 2
+            second_phase = (first_phase + int(round(settings.delay.delay / step))) % samples
+            pre_in = received
+            main_in = settings.delay.apply(received, samples, first_phase)
+            post_in = settings.delay.apply(main_in, samples, second_phase)
 
         # Run each tap's input network, core term and poles
         poles = (1 / (1 + 1j * frequency / model.f_pp)) * (1 / (1 + 1j * frequency / model.f_out))
         input_network = model.a_in * high_pass(frequency, model.f_hp)
         self.cubic, self.linear = [], []
-        for data in (received, main_in, post_in):
+        for data in (pre_in, main_in, post_in):
             gate = np.fft.irfft(np.fft.rfft(data) * input_network, sent.size)
             cubic = gate + model.k3 * gate * gate * gate
             self.cubic.append(np.fft.irfft(np.fft.rfft(cubic) * poles, sent.size))
@@ -143,14 +156,29 @@ class Equalizer:
     def weight(self, code):
         return self.settings.full_weight * np.asarray(code, dtype=float) / self.settings.lms.code_max
 
-    def main_cursor_peak(self):
-        """Latency in UI and phase in samples at which the main tap alone correlates best with the bits."""
+    def correlation(self, waveform):
+        """Correlation of a waveform with the sent symbols at every shift of the period."""
         samples = self.settings.samples_per_ui
         symbols = np.zeros(PERIOD * samples)
         symbols[::samples] = np.where(self.pattern == 1, 1.0, -1.0)
-        correlation = np.fft.irfft(np.conj(np.fft.rfft(symbols)) * np.fft.rfft(self.fixed), symbols.size)
+        return np.fft.irfft(np.conj(np.fft.rfft(symbols)) * np.fft.rfft(waveform), symbols.size)
+
+    def data_phase(self, received):
+        """Sample phase within the UI at which the received data alone correlates best with the bits."""
+        samples = self.settings.samples_per_ui
         shifts = np.arange((MAX_LATENCY_UI + 1) * samples)
-        return divmod(int(shifts[np.argmax(correlation[shifts])]), samples)
+        return int(shifts[np.argmax(self.correlation(received)[shifts])]) % samples
+
+    def main_cursor_peak(self):
+        """Latency in UI and phase in samples at which the main tap alone correlates best with the bits.
+
+        Held sections fix the phase to their edge, where the slicers sample.
+        """
+        samples = self.settings.samples_per_ui
+        shifts = np.arange((MAX_LATENCY_UI + 1) * samples)
+        if self.edge_phase is not None:
+            shifts = shifts[shifts % samples == self.edge_phase]
+        return divmod(int(shifts[np.argmax(self.correlation(self.fixed)[shifts])]), samples)
 
     def sample_index(self, bits, offset=0):
         samples = self.settings.samples_per_ui
@@ -233,7 +261,6 @@ def record(settings, bits, seed, model=None):
 
     The run uses the typical tap model unless one is given.
     """
-    from model.speed import TYPICAL
     equalizer = Equalizer(model or TYPICAL, EqualizerSettings(lms=settings, bits=bits, seed=seed,
                                                               judged_bits=min(10_000, bits // 4)))
     result = equalizer.adapt()

@@ -25,6 +25,7 @@ RUNS = {
     "core": [],
     "noise": TOP,
     "tap_ac": TOP,
+    "dac_full": [],
 }
 FAILURE = re.compile(r"^\s*(error|fatal)|simulation interrupted|no such vector|cannot|aborted|failed", re.IGNORECASE)
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -122,6 +123,18 @@ def build_model(folder, corner, header, netlist, load=TAP_LOAD):
     model = TapModel(corner, a_in=a_in, f_hp=f_hp, c1=c1, c2=c2, c3=c3, k3=k3, f_pp=f_pp, f_out=f_out,
                      feedthrough=feedthrough, offset=core_figures["offset_v"], noise_density=density)
     return model, {"noise_transistor_v": noise_figures["noise_transistor_v"], "gain_slopes": slopes}
+
+
+def dac_full_scale(folder, header, netlist):
+    """The weight DAC's output at +31 and -31, the mean magnitude of the two, in volts."""
+    figures = run_deck("dac_full", folder, header, netlist)
+    try:
+        positive, negative = figures["full_pos_v"], figures["full_neg_v"]
+    except KeyError as error:
+        raise ModelError(f"the DAC block run did not print {error.args[0]}") from None
+    if not (positive > 0 > negative):
+        raise ModelError(f"the DAC's full codes give {positive:.4g} V and {negative:.4g} V, not one of each sign")
+    return (positive - negative) / 2
 
 
 def transistor_response(folder, header, netlist):

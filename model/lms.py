@@ -8,7 +8,8 @@ against +dLev alone:
     s      = +1 if e_n else -1
     pre   -= s d_(n+1)         post -= s d_(n-1)         dlev += s
 
-Each accumulator holds fraction bits under its DAC code and saturates at its ends, and the
+Each accumulator loads its start code at reset, holds fraction bits under its DAC code and
+saturates at its ends, and the
 code is its top bits (an arithmetic shift, so the floor). The signed codes have symmetric
 ends, +/-(2^(bits-1) - 1), and dLev's code is unsigned.
 """
@@ -18,7 +19,7 @@ from dataclasses import dataclass
 
 from model import ModelError
 
-FORMAT = "lms-vectors 1"
+FORMAT = "lms-vectors 2"
 
 
 @dataclass(frozen=True)
@@ -29,6 +30,8 @@ class LmsSettings:
     level_bits: int = 6        # unsigned dLev code
     level_fraction: int = 2    # accumulator bits under the dLev code
     level_start: int = 0       # dLev code at reset
+    pre_start: int = 0         # pre tap code at reset
+    post_start: int = 0        # post tap code at reset
 
     def __post_init__(self):
         if not 3 <= self.bits <= 10 or not 3 <= self.level_bits <= 10:
@@ -39,6 +42,9 @@ class LmsSettings:
             raise ModelError("the update divider must be 2^3 to 2^10")
         if not 0 <= self.level_start < 2**self.level_bits:
             raise ModelError(f"a dLev start code of {self.level_start} lies outside its {self.level_bits} bits")
+        for name, code in (("pre", self.pre_start), ("post", self.post_start)):
+            if abs(code) > self.code_max:
+                raise ModelError(f"a {name} start code of {code} lies outside +/-{self.code_max}")
 
     @property
     def divider(self):
@@ -62,8 +68,8 @@ class LmsState:
 
     def __init__(self, settings):
         self.settings = settings
-        self.pre = 0
-        self.post = 0
+        self.pre = settings.pre_start << settings.fraction
+        self.post = settings.post_start << settings.fraction
         self.level = settings.level_start << settings.level_fraction
 
         # Saturation ends: the codes stop at +/-code_max and 0 to level_max
@@ -115,7 +121,8 @@ def write_vectors(path, settings, decisions, errors):
     codes = run_updates(settings, decisions, errors)
     lines = [FORMAT,
              f"settings {settings.bits} {settings.fraction} {settings.divider_log2} "
-             f"{settings.level_bits} {settings.level_fraction} {settings.level_start}",
+             f"{settings.level_bits} {settings.level_fraction} {settings.level_start} "
+             f"{settings.pre_start} {settings.post_start}",
              f"bits {len(decisions)}"]
     lines += [f"{int(d)} {int(e)}" for d, e in zip(decisions, errors)]
     lines.append(f"updates {len(codes)}")
@@ -153,7 +160,7 @@ def read_vectors(path):
 
     if not lines or lines[0] != FORMAT:
         raise ModelError(f"{path}: the first line is not '{FORMAT}'")
-    settings = LmsSettings(*numbers(1, 6, "settings"))
+    settings = LmsSettings(*numbers(1, 8, "settings"))
     (bits,) = numbers(2, 1, "bits")
     if bits < 0:
         raise ModelError(f"{path}: line 3 counts {bits} bits")

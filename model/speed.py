@@ -8,13 +8,10 @@ from measure import prbs
 from model import budget, equalizer
 from model.adaptive import Equalizer
 from model.channel import LINK, UI
-from model.tap import TapModel
+from model.tap import TYPICAL
 
 BITS = 1_000_000
 
-# Typical model, rounded from the model bench at tt on the extracted core and mirror
-TYPICAL = TapModel("tt", a_in=0.788, f_hp=0.625e6, c1=3.43, c2=0.0, c3=2.44, k3=-1.66, f_pp=1.318e9, f_out=1.191e9,
-                   feedthrough=0.00075, offset=0.0, noise_density=1.66e-8)
 
 
 def main():

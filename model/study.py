@@ -1,7 +1,8 @@
-"""Model study of the equalizer's delay, DAC and update budgets.
+"""Model study of the equalizer's hold section, DAC and update budgets.
 
 python3 -m model.study MODELS [--commit C] writes doc/equalizer_budget.rst from the five
-corners' node-loaded tap models in the folder MODELS (CORNER.json, written by the adapt bench).
+corners' node-loaded tap models in the folder MODELS (CORNER.json) and the weight DAC's full
+scale at each corner (CORNER.dac.json), both written by the adapt bench.
 """
 
 import argparse
@@ -14,7 +15,8 @@ from pathlib import Path
 from model import ModelError, budget
 from model.adaptive import Equalizer
 from model.channel import UI
-from model.delay import FORMS, DelaySection
+from model.adapt import load_full_weight
+from model.delay import DelaySection, bandwidth_for_settling
 from model.tap import TapModel
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
@@ -23,18 +25,29 @@ OUTPUT = ROOT / "doc" / "equalizer_budget.rst"
 PLOT = ROOT / "doc" / "equalizer_adaptation.png"
 AIM_MV = 110
 
+FORMS = ("held", "allpass")
+GAINS = (0.8, 0.85, 0.9, 0.95, 1.0)
+SETTLES_PS = (200, 300, 400, 500, 600)
 DELAY_ERRORS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
-BANDWIDTHS_GHZ = (0.5, 0.75, 0.94, 1.25, 1.5, 2.0)
 IDEAL_BANDWIDTH_GHZ = 2.0
 DAC_BITS = (5, 6, 7, 8)
 FRACTIONS = (0, 1, 2, 3, 4)
 DIVIDERS_LOG2 = (3, 4, 5, 6)
-TOLERANCES = (0.1, 0.15, 0.2, 0.25, 0.3)
-GRID_BANDWIDTHS_GHZ = (0.75, 0.94, 1.25, 1.5, 2.0)
 
 
-def run(model, delay, logic=None):
-    settings = budget.edge_settings(delay.form)
+def section(form, gain, settle_ps, sign=1):
+    """A held section, or an all-pass section at an edge of its delay tolerance, with the same pole."""
+    bandwidth = bandwidth_for_settling(settle_ps * 1e-12)
+    error = sign * budget.DELAY_TOLERANCE if form == "allpass" else 0.0
+    return DelaySection(form, error, bandwidth, gain)
+
+
+def edge_section():
+    return section("held", budget.HOLD_GAIN, 1e12 * budget.HOLD_SETTLE)
+
+
+def run(model, delay, full_weight, logic=None):
+    settings = budget.edge_settings(delay.form, full_weight=full_weight)
     settings = dataclasses.replace(settings, delay=delay, lms=logic or budget.LOGIC)
     result = Equalizer(model, settings).adapt()
     return {
@@ -65,55 +78,49 @@ def commit_name():
         return "unknown"
 
 
-def study(models):
+def study(models, weights):
     records = {}
     started = time.perf_counter()
 
-    # Sweep the delay error at a wide bandwidth
+    # Sweep section gain against settling for both forms, the all-pass one at both edges of its tolerance
     for corner, model in models.items():
-        for form in FORMS:
-            for error in DELAY_ERRORS:
-                records[("error", corner, form, error)] = run(model, DelaySection(form, error, IDEAL_BANDWIDTH_GHZ * 1e9))
+        for gain in GAINS:
+            for settle in SETTLES_PS:
+                records[("grid", corner, "held", gain, settle, 1)] = run(model, section("held", gain, settle),
+                                                                         weights[corner])
+                for sign in (1, -1):
+                    records[("grid", corner, "allpass", gain, settle, sign)] = run(
+                        model, section("allpass", gain, settle, sign), weights[corner])
+    print(f"study: gain and settling done in {time.perf_counter() - started:.0f} s", flush=True)
+
+    # Sweep the all-pass delay error at a wide bandwidth
+    for corner, model in models.items():
+        for error in DELAY_ERRORS:
+            delay = DelaySection("allpass", error, IDEAL_BANDWIDTH_GHZ * 1e9)
+            records[("error", corner, "allpass", error)] = run(model, delay, weights[corner])
     print(f"study: delay error done in {time.perf_counter() - started:.0f} s", flush=True)
 
-    # Sweep the bandwidth after two sections with no delay error
-    for corner, model in models.items():
-        for form in FORMS:
-            for bandwidth in BANDWIDTHS_GHZ:
-                records[("bandwidth", corner, form, bandwidth)] = run(model, DelaySection(form, 0.0, bandwidth * 1e9))
-    print(f"study: bandwidth done in {time.perf_counter() - started:.0f} s", flush=True)
-
-    # Sweep the DAC bits and mu with its divider, delay at the edge of its budget
-    edge = DelaySection("allpass", budget.DELAY_TOLERANCE, budget.DELAY_BANDWIDTH_HZ)
+    # Sweep the DAC bits and mu with its divider, held sections at the edge of their budget
     for corner, model in models.items():
         for bits in DAC_BITS:
             logic = dataclasses.replace(budget.LOGIC, bits=bits)
-            records[("bits", corner, bits)] = run(model, edge, logic)
+            records[("bits", corner, bits)] = run(model, edge_section(), weights[corner], logic)
         for fraction in FRACTIONS:
             for divider in DIVIDERS_LOG2:
                 logic = dataclasses.replace(budget.LOGIC, fraction=fraction, divider_log2=divider)
-                records[("mu", corner, fraction, divider)] = run(model, edge, logic)
-    print(f"study: DAC and mu done in {time.perf_counter() - started:.0f} s", flush=True)
-
-    # Find the worst eye over forms and error signs on a grid of tolerance and bandwidth
-    for corner, model in models.items():
-        for tolerance in TOLERANCES:
-            for bandwidth in GRID_BANDWIDTHS_GHZ:
-                for form in FORMS:
-                    for sign in (1, -1):
-                        delay = DelaySection(form, sign * tolerance, bandwidth * 1e9)
-                        records[("grid", corner, tolerance, bandwidth, form, sign)] = run(model, delay)
+                records[("mu", corner, fraction, divider)] = run(model, edge_section(), weights[corner], logic)
     print(f"study: {len(records)} records in {time.perf_counter() - started:.0f} s", flush=True)
     return records
 
 
-def grid_worst(records, corners, tolerance, bandwidth):
-    return min(records[("grid", corner, tolerance, bandwidth, form, sign)]["eye"]
-               for corner in corners for form in FORMS for sign in (1, -1))
+def grid_worst(records, corners, form, gain, settle):
+    signs = (1, -1) if form == "allpass" else (1,)
+    return min(records[("grid", corner, form, gain, settle, sign)]["eye"] for corner in corners for sign in signs)
 
 
-def write(records, models, commit):
+def write(records, models, weights, commit):
     corners = list(models)
+    settings = budget.edge_settings()
     lines = [
         "Equalizer budgets from the model",
         "================================",
@@ -121,92 +128,92 @@ def write(records, models, commit):
         "This page is written by ``make study`` (``python3 -m model.study``) and is not edited by hand.",
         f"Every figure comes from the adaptive equalizer model at commit {commit}, with each corner's tap",
         "parameters taken from block runs on the extracted leaf cells, loaded by the equalizer's output",
-        f"node ({1e15 * budget.NODE_LOAD:.0f} fF a side beside the mirror's own drains). Each run adapts from reset over",
-        f"{budget.edge_settings('allpass').bits} bits of PRBS7 through 350 m of OM1 and judges the vertical eye at the slicers' phase",
-        f"over the last {budget.edge_settings('allpass').judged_bits} bits. The aim is {AIM_MV} mV at every corner, which leaves 10 mV above the",
+        f"node ({1e15 * budget.NODE_LOAD:.0f} fF a side beside the mirror's own drains), and each corner's weight at full",
+        "code taken from a block run of the extracted weight DAC. Each run adapts from reset over",
+        f"{settings.bits} bits of PRBS7 through 350 m of OM1 and judges the vertical eye at the slicers' phase",
+        f"over the last {settings.judged_bits} bits. The aim is {AIM_MV} mV at every corner, which leaves 10 mV above the",
         "specification's 100 mV for the circuits that the model does not hold yet.",
+        "",
+        "Three held sections step on the same clock edge, so the pre, main and post taps hold the data",
+        "after one, two and three sections. Each section scales its input by its gain, and its held",
+        "steps settle through one pole. The all-pass form keeps the pre tap on the data itself and",
+        "delays the main and post taps through one and two sections with the same gain and pole, at",
+        f"either edge of a delay tolerance of {100 * budget.DELAY_TOLERANCE:.0f}% of a UI.",
         "",
     ]
 
     # State the budgets and check them against the grid
     logic = budget.LOGIC
-    if budget.DELAY_TOLERANCE not in TOLERANCES or budget.DELAY_BANDWIDTH_HZ / 1e9 not in GRID_BANDWIDTHS_GHZ:
-        raise ModelError("the chosen delay tolerance and bandwidth are not on the study's grid")
-    worst = grid_worst(records, corners, budget.DELAY_TOLERANCE, budget.DELAY_BANDWIDTH_HZ / 1e9)
+    gain, settle = budget.HOLD_GAIN, round(1e12 * budget.HOLD_SETTLE)
+    if gain not in GAINS or settle not in SETTLES_PS:
+        raise ModelError("the chosen section gain and settling are not on the study's grid")
+    worst = grid_worst(records, corners, "held", gain, settle)
     period_ns = 1e9 * UI * logic.divider
     lines += ["Chosen budgets", "--------------", ""]
     lines += table(["Budget", "Value"], [
+        ["Section form", "held, three sections on one edge"],
+        ["Section gain", f"at least {gain:.2f}"],
+        ["Held step settled to 1%", f"within {settle} ps of the edge"],
         ["Weight DAC", f"{logic.bits} bits, codes -{logic.code_max} to +{logic.code_max}"],
-        ["dLev DAC", f"{logic.level_bits} bits of {1e3 * budget.edge_settings('allpass').level_lsb:.0f} mV, start code {logic.level_start}"],
+        ["dLev DAC", f"{logic.level_bits} bits of {1e3 * settings.level_lsb:.0f} mV, start code {logic.level_start}"],
         ["Accumulator fraction (mu)", f"{logic.fraction} bits, mu = 1/{2**logic.fraction} LSB a step"],
         ["Update divider", f"{logic.divider}, one update every {period_ns:.1f} ns"],
         ["DAC settling to half an LSB", f"within {period_ns:.1f} ns"],
-        ["Delay of each section", f"1 UI within +/-{100 * budget.DELAY_TOLERANCE:.0f}%"],
-        ["Bandwidth after two sections", f"at least {budget.DELAY_BANDWIDTH_HZ / 1e9:.2f} GHz"],
     ])
-    lines += [f"At the edge of these budgets the worst adapted eye over the five corners, both delay forms and",
-              f"both signs of the delay error is {worst:.1f} mV "
+    lines += [f"At the edge of these budgets the worst adapted eye over the five corners is {worst:.1f} mV "
               f"({'at least' if worst >= AIM_MV else 'under'} the {AIM_MV} mV aim).", ""]
+    rows = [[corner, f"{1e3 * weights[corner]:.1f}",
+             f"{records[('grid', corner, 'held', gain, settle, 1)]['eye']:.1f}",
+             " ".join(str(code) for code in records[("grid", corner, "held", gain, settle, 1)]["codes"])]
+            for corner in corners]
+    lines += table(["Corner", "DAC full scale mV", "Eye mV", "Pre post dLev codes"], rows)
 
-    plan = grid_worst(records, corners, 0.25, 0.94)
-    lines += [f"A tolerance of 25% with 0.94 GHz after two sections gives {plan:.1f} mV on the same grid.", ""]
+    # Compare the forms
+    best_allpass = grid_worst(records, corners, "allpass", gain, settle)
+    lowest = {form: min(grid_worst(records, corners, form, g, t) for g in GAINS for t in SETTLES_PS) for form in FORMS}
+    passing = [g for g in GAINS if grid_worst(records, corners, "held", g, settle) >= AIM_MV]
+    lines += [
+        f"With the same gain and pole the all-pass form gives {best_allpass:.1f} mV at the edge of its delay",
+        f"tolerance, and over the whole grid its worst eye is {lowest['allpass']:.1f} mV against {lowest['held']:.1f} mV",
+        "for held sections. The held form is chosen because its delay is one clock period at every corner,",
+        "where a continuous delay would follow gm/C over the corners and need a tuning loop.",
+        f"At {settle} ps the held form keeps the aim down to a section gain of "
+        f"{min(passing):.2f}." if passing else f"At {settle} ps no section gain on the grid keeps the aim.",
+        "",
+    ]
 
-    # Give the reasons for the choice from the sweeps
+    # Give the reasons for the DAC and mu from the sweeps
     loss = {bits: max(records[("bits", corner, bits)]["penalty"] for corner in corners) for bits in DAC_BITS}
     chosen = [records[("mu", corner, logic.fraction, logic.divider_log2)] for corner in corners]
     whole = [records[("mu", corner, 0, logic.divider_log2)] for corner in corners]
     times = [record["convergence"] for record in chosen]
-    settle = "never settle" if None in times else f"settle within {max(times):.1f} us of reset"
-    forms = {form: min(records[("grid", corner, tolerance, bandwidth, form, sign)]["eye"]
-                       for corner in corners for tolerance in TOLERANCES for bandwidth in GRID_BANDWIDTHS_GHZ
-                       for sign in (1, -1)) for form in FORMS}
+    converge = "never settle" if None in times else f"settle within {max(times):.1f} us of reset"
     lines += [
         f"The dither of the codes at convergence costs {loss[logic.bits]:.1f} mV of eye with a {logic.bits}-bit DAC, "
         f"against {loss[min(DAC_BITS)]:.1f} mV",
         f"with {min(DAC_BITS)} bits and {loss[max(DAC_BITS)]:.1f} mV with {max(DAC_BITS)}. "
         f"With mu = 1/{2**logic.fraction} LSB and one update in {logic.divider} bits the codes",
-        f"{settle} at every corner and dither by {max(r['dither'] for r in chosen)} LSB peak to peak, "
+        f"{converge} at every corner and dither by {max(r['dither'] for r in chosen)} LSB peak to peak, "
         f"where a whole-LSB step dithers by {max(r['dither'] for r in whole)}.",
-        f"Over the whole grid the worst all-pass eye is {forms['allpass']:.1f} mV and the worst sampled eye "
-        f"{forms['sampled']:.1f} mV, so the",
-        "delay budget is set by the all-pass form, and a sampled delay would leave more margin.",
         "",
     ]
 
-    # List the codes at the edge of the budgets
-    lines += ["Codes at the edge of the budgets", "--------------------------------", "",
-              f"Final pre, post and dLev codes (medians over the judged bits). The side taps' codes must stay inside",
-              f"+/-{logic.code_max}, so that the 1:3 output mirrors keep range to follow the fibre.", ""]
-    rows = []
-    for corner in corners:
-        for form in FORMS:
-            for sign in (1, -1):
-                record = records[("grid", corner, budget.DELAY_TOLERANCE, budget.DELAY_BANDWIDTH_HZ / 1e9, form, sign)]
-                rows.append([corner, form, f"{100 * sign * budget.DELAY_TOLERANCE:+.0f}%", f"{record['eye']:.1f}",
-                                 *[str(code) for code in record["codes"]]])
-    lines += table(["Corner", "Form", "Error", "Eye mV", "Pre", "Post", "dLev"], rows)
-
-    # Tabulate the grid
-    lines += ["Delay tolerance against bandwidth", "---------------------------------", "",
-              "Worst adapted eye in mV over the five corners, both forms and both signs of the error.", ""]
-    lines += table(["Tolerance"] + [f"{bandwidth:g} GHz" for bandwidth in GRID_BANDWIDTHS_GHZ],
-                   [[f"{100 * tolerance:.0f}%"] + [f"{grid_worst(records, corners, tolerance, bandwidth):.1f}"
-                                                   for bandwidth in GRID_BANDWIDTHS_GHZ] for tolerance in TOLERANCES])
-
-    # Tabulate each sweep at every corner
+    # Tabulate the grid for each form
     for form in FORMS:
-        title = f"Delay error, {form} sections at {IDEAL_BANDWIDTH_GHZ:g} GHz"
-        lines += [title, "-" * len(title), "", "Adapted eye in mV.", ""]
-        lines += table(["Error"] + corners, [[f"{100 * error:+.0f}%"] + [
-            f"{records[('error', corner, form, error)]['eye']:.1f}" for corner in corners] for error in DELAY_ERRORS])
-    for form in FORMS:
-        title = f"Bandwidth after two {form} sections, no delay error"
-        lines += [title, "-" * len(title), "", "Adapted eye in mV.", ""]
-        lines += table(["Bandwidth"] + corners, [[f"{bandwidth:g} GHz"] + [
-            f"{records[('bandwidth', corner, form, bandwidth)]['eye']:.1f}" for corner in corners]
-            for bandwidth in BANDWIDTHS_GHZ])
+        title = f"Section gain against settling, {form} form"
+        note = ("Worst adapted eye in mV over the five corners." if form == "held" else
+                "Worst adapted eye in mV over the five corners and both edges of the delay tolerance.")
+        lines += [title, "-" * len(title), "", note, ""]
+        lines += table(["Gain"] + [f"{t} ps" for t in SETTLES_PS],
+                       [[f"{g:.2f}"] + [f"{grid_worst(records, corners, form, g, t):.1f}" for t in SETTLES_PS]
+                        for g in GAINS])
 
-    title = "DAC bits, all-pass sections at the edge of their budget"
+    title = "Delay error, all-pass sections at 2 GHz"
+    lines += [title, "-" * len(title), "", "Adapted eye in mV, unit section gain.", ""]
+    lines += table(["Error"] + corners, [[f"{100 * error:+.0f}%"] + [
+        f"{records[('error', corner, 'allpass', error)]['eye']:.1f}" for corner in corners] for error in DELAY_ERRORS])
+
+    title = "DAC bits, held sections at the edge of their budget"
     lines += [title, "-" * len(title), "",
               "Adapted eye in mV, then the peak-to-peak dither of the pre and post codes over the judged bits in LSB,",
               "and the eye lost to it against the codes held at their medians.", ""]
@@ -215,7 +222,7 @@ def write(records, models, commit):
         + [str(max(records[('bits', corner, bits)]['dither'] for corner in corners)),
            f"{max(records[('bits', corner, bits)]['penalty'] for corner in corners):.1f}"] for bits in DAC_BITS])
 
-    title = "mu and the update divider, all-pass sections at the edge of their budget"
+    title = "mu and the update divider, held sections at the edge of their budget"
     lines += [title, "-" * len(title), "",
               "Worst adapted eye over the corners in mV, the longest convergence from reset in us (until every code",
               "first comes within two codes of its median over the judged bits), and the largest dither in LSB.", ""]
@@ -236,37 +243,35 @@ def write(records, models, commit):
     rows = []
     for key, record in records.items():
         sweep, corner = key[0], key[1]
-        logic, delay = budget.LOGIC, ("allpass", budget.DELAY_TOLERANCE, budget.DELAY_BANDWIDTH_HZ / 1e9)
-        if sweep == "error":
-            delay = (key[2], key[3], IDEAL_BANDWIDTH_GHZ)
-        elif sweep == "bandwidth":
-            delay = (key[2], 0.0, key[3])
+        logic, shape = budget.LOGIC, ("held", "+0%", f"{gain:.2f}", str(settle))
+        if sweep == "grid":
+            error = f"{100 * key[5] * budget.DELAY_TOLERANCE:+.0f}%" if key[2] == "allpass" else "+0%"
+            shape = (key[2], error, f"{key[3]:.2f}", str(key[4]))
+        elif sweep == "error":
+            shape = ("allpass", f"{100 * key[3]:+.0f}%", "1.00", "2 GHz")
         elif sweep == "bits":
             logic = dataclasses.replace(logic, bits=key[2])
-        elif sweep == "mu":
-            logic = dataclasses.replace(logic, fraction=key[2], divider_log2=key[3])
         else:
-            delay = (key[4], key[5] * key[2], key[3])
+            logic = dataclasses.replace(logic, fraction=key[2], divider_log2=key[3])
         converged = "never" if record["convergence"] is None else f"{record['convergence']:.1f}"
-        rows.append([sweep, corner, delay[0], f"{100 * delay[1]:+.0f}%", f"{delay[2]:g}", str(logic.bits),
-                     f"1/{2**logic.fraction}", str(logic.divider), f"{record['eye']:.1f}", converged,
-                     str(record["dither"]), " ".join(str(code) for code in record["codes"])])
-    lines += table(["Sweep", "Corner", "Form", "Error", "GHz", "Bits", "mu", "Divider", "Eye mV", "Conv. us",
-                    "Dither", "Codes"], rows)
+        rows.append([sweep, corner, *shape, str(logic.bits), f"1/{2**logic.fraction}", str(logic.divider),
+                     f"{record['eye']:.1f}", converged, str(record["dither"]), " ".join(str(c) for c in record["codes"])])
+    lines += table(["Sweep", "Corner", "Form", "Error", "Gain", "Settle ps", "Bits", "mu", "Divider", "Eye mV",
+                    "Conv. us", "Dither", "Codes"], rows)
 
     OUTPUT.write_text("\n".join(lines).rstrip() + "\n")
     print(f"study: wrote {OUTPUT.relative_to(ROOT)}")
 
 
-def plot(models, commit):
-    """Codes from reset at every corner, all-pass sections late at the edge of the budget."""
+def plot(models, weights, commit):
+    """Codes from reset at every corner, held sections at the edge of their budget."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     figure, axes = pyplot.subplots(3, 1, figsize=(6.4, 5.6), sharex=True)
     for corner, model in models.items():
-        result = Equalizer(model, budget.edge_settings("allpass")).adapt()
+        result = Equalizer(model, budget.edge_settings(full_weight=weights[corner])).adapt()
         time_us = 1e6 * result.update_bits * UI
         for axis, column in zip(axes, range(3)):
             axis.plot(time_us, result.codes[:, column], linewidth=0.8, label=corner)
@@ -276,8 +281,8 @@ def plot(models, commit):
     axes[0].legend(ncol=5, fontsize=7, loc="upper right")
     axes[-1].set_xlabel("time from reset (us)")
     axes[-1].set_xlim(0, 60)
-    figure.suptitle(f"Adaptation from reset, model at commit {commit}, all-pass delay "
-                    f"+{100 * budget.DELAY_TOLERANCE:.0f}% at {budget.DELAY_BANDWIDTH_HZ / 1e9:g} GHz", fontsize=8)
+    figure.suptitle(f"Adaptation from reset, model at commit {commit}, held sections of gain "
+                    f"{budget.HOLD_GAIN:.2f} settling in {1e12 * budget.HOLD_SETTLE:.0f} ps", fontsize=8)
     figure.tight_layout()
     figure.savefig(PLOT, dpi=72)
     print(f"study: wrote {PLOT.relative_to(ROOT)}")
@@ -290,9 +295,10 @@ def main():
     arguments = parser.parse_args()
     try:
         models = {corner: TapModel.load(arguments.models / f"{corner}.json") for corner in CORNERS}
+        weights = {corner: load_full_weight(arguments.models / f"{corner}.dac.json") for corner in CORNERS}
         commit = arguments.commit or commit_name()
-        write(study(models), models, commit)
-        plot(models, commit)
+        write(study(models, weights), models, weights, commit)
+        plot(models, weights, commit)
     except ModelError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -170,3 +170,8 @@ class TapModel:
             return cls(**values)
         except TypeError as error:
             raise ModelError(f"{path}: {error}") from None
+
+
+# Typical model, rounded from the model bench at tt on the extracted core and mirror
+TYPICAL = TapModel("tt", a_in=0.788, f_hp=0.625e6, c1=3.43, c2=0.0, c3=2.44, k3=-1.66, f_pp=1.318e9, f_out=1.191e9,
+                   feedthrough=0.00075, offset=0.0, noise_density=1.66e-8)

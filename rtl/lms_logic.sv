@@ -6,7 +6,9 @@ module lms_logic #(
     parameter int DIVIDER_LOG2 = 5,    // update rate is the bit rate over 2^DIVIDER_LOG2
     parameter int LEVEL_BITS = 6,      // unsigned code of the dLev DAC
     parameter int LEVEL_FRACTION = 2,  // accumulator bits under the dLev code
-    parameter int LEVEL_START = 0      // dLev code at reset
+    parameter int LEVEL_START = 0,     // dLev code at reset
+    parameter int PRE_START = 0,       // pre tap code at reset
+    parameter int POST_START = 0       // post tap code at reset
 ) (
     input  logic                         clk,
     input  logic                         rst_n,
@@ -24,6 +26,8 @@ module lms_logic #(
     localparam logic signed [TAP_WIDTH:0] TAP_LOW = -(CODE_MAX <<< FRACTION);
     localparam logic signed [TAP_WIDTH:0] TAP_HIGH = ((CODE_MAX + 1) <<< FRACTION) - 1;
     localparam logic [LEVEL_WIDTH-1:0] LEVEL_RESET = LEVEL_START << LEVEL_FRACTION;
+    localparam logic signed [TAP_WIDTH-1:0] PRE_RESET = PRE_START <<< FRACTION;
+    localparam logic signed [TAP_WIDTH-1:0] POST_RESET = POST_START <<< FRACTION;
 
     // Release the reset on a rising edge, two flops after rst_n
     logic [1:0] release_sync;
@@ -84,8 +88,8 @@ module lms_logic #(
 
     always_ff @(negedge update_clock or negedge reset_n)
         if (!reset_n) begin
-            pre <= '0;
-            post <= '0;
+            pre <= PRE_RESET;
+            post <= POST_RESET;
             level <= LEVEL_RESET;
         end else if (current) begin
             // The taps descend the error, pre -= sign(e) d(n+1), post -= sign(e) d(n-1)

@@ -22,7 +22,11 @@ from model.lms import LmsSettings, read_vectors, run_updates  # noqa: E402
 SOURCES = ("rtl/lms_logic.sv", "tb/lms_tb.sv")
 FIGURES = ("failures", "unknown_outputs")
 PARAMETERS = {"BITS": "bits", "FRACTION": "fraction", "DIVIDER_LOG2": "divider_log2",
-              "LEVEL_BITS": "level_bits", "LEVEL_FRACTION": "level_fraction", "LEVEL_START": "level_start"}
+              "LEVEL_BITS": "level_bits", "LEVEL_FRACTION": "level_fraction", "LEVEL_START": "level_start",
+              "PRE_START": "pre_start", "POST_START": "post_start"}
+
+# Start codes of the second run, near the codes that the model converges to at tt
+START_CODES = {"pre_start": -12, "post_start": -17, "level_start": 20}
 
 
 class BenchError(Exception):
@@ -107,12 +111,19 @@ def main(argv=None):
     work = Path(args.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "lms_bench")
     try:
         work.mkdir(parents=True, exist_ok=True)
-        path = args.vectors
-        if path is None:
-            path = work / "lms.vectors"
-            progress(f"recording {args.bits} bits with seed {args.seed} into {path}")
-            vectors.write(path, args.bits, args.seed)
-        figures = run(path, work)
+        if args.vectors is not None:
+            figures = run(args.vectors, work)
+        else:
+            # Record and check a run from zero codes, then one from the start codes
+            figures = dict.fromkeys(FIGURES, 0)
+            for name, settings in (("zero", LmsSettings()), ("start", LmsSettings(**START_CODES))):
+                folder = work / name
+                folder.mkdir(exist_ok=True)
+                path = folder / "lms.vectors"
+                progress(f"recording {args.bits} bits with seed {args.seed} from {name} codes into {path}")
+                vectors.write(path, args.bits, args.seed, settings)
+                for figure, value in run(path, folder, settings).items():
+                    figures[figure] += value
     except (BenchError, ModelError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

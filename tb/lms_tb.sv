@@ -8,7 +8,9 @@ module lms_tb #(
     parameter int DIVIDER_LOG2 = 5,
     parameter int LEVEL_BITS = 6,
     parameter int LEVEL_FRACTION = 2,
-    parameter int LEVEL_START = 0
+    parameter int LEVEL_START = 0,
+    parameter int PRE_START = 0,
+    parameter int POST_START = 0
 );
 
     localparam int PERIOD = 800;
@@ -27,7 +29,8 @@ module lms_tb #(
 
     lms_logic #(
         .BITS(BITS), .FRACTION(FRACTION), .DIVIDER_LOG2(DIVIDER_LOG2),
-        .LEVEL_BITS(LEVEL_BITS), .LEVEL_FRACTION(LEVEL_FRACTION), .LEVEL_START(LEVEL_START)
+        .LEVEL_BITS(LEVEL_BITS), .LEVEL_FRACTION(LEVEL_FRACTION), .LEVEL_START(LEVEL_START),
+        .PRE_START(PRE_START), .POST_START(POST_START)
     ) dut (
         .clk(clk), .rst_n(rst_n), .d(d), .e(e),
         .code_pre(code_pre), .code_post(code_post), .code_dlev(code_dlev)
@@ -118,15 +121,16 @@ module lms_tb #(
         line_number = 0;
 
         // Format and settings
-        read_fields("lms-vectors", 1, "the format line 'lms-vectors 1'");
-        if (fields[0] != 1)
-            $fatal(1, "%s: the format is 'lms-vectors %0d', not 'lms-vectors 1'", path, fields[0]);
-        read_fields("settings", 6, "the settings line");
+        read_fields("lms-vectors", 1, "the format line 'lms-vectors 2'");
+        if (fields[0] != 2)
+            $fatal(1, "%s: the format is 'lms-vectors %0d', not 'lms-vectors 2'", path, fields[0]);
+        read_fields("settings", 8, "the settings line");
         if (fields[0] != BITS || fields[1] != FRACTION || fields[2] != DIVIDER_LOG2
-                || fields[3] != LEVEL_BITS || fields[4] != LEVEL_FRACTION || fields[5] != LEVEL_START)
-            $fatal(1, "%s: the settings %0d %0d %0d %0d %0d %0d differ from the logic's parameters %0d %0d %0d %0d %0d %0d",
-                   path, fields[0], fields[1], fields[2], fields[3], fields[4], fields[5],
-                   BITS, FRACTION, DIVIDER_LOG2, LEVEL_BITS, LEVEL_FRACTION, LEVEL_START);
+                || fields[3] != LEVEL_BITS || fields[4] != LEVEL_FRACTION || fields[5] != LEVEL_START
+                || fields[6] != PRE_START || fields[7] != POST_START)
+            $fatal(1, "%s: the settings %0d %0d %0d %0d %0d %0d %0d %0d differ from the logic's parameters %0d %0d %0d %0d %0d %0d %0d %0d",
+                   path, fields[0], fields[1], fields[2], fields[3], fields[4], fields[5], fields[6], fields[7],
+                   BITS, FRACTION, DIVIDER_LOG2, LEVEL_BITS, LEVEL_FRACTION, LEVEL_START, PRE_START, POST_START);
 
         // Decisions and errors
         read_fields("bits", 1, "the bits line");
