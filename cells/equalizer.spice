@@ -38,7 +38,7 @@ Xdac_main vss vdd vdd vdd vdd vdd iref_dac_main wp_main wn_main vdd vss weight_d
 Xdac_post post5 post4 post3 post2 post1 post0 iref_dac_post wp_post wn_post vdd vss weight_dac
 
 * Summing node load and its common-mode loop to vref
-Xsum op on iref_sum vref vdd vss sum_load
+Xsum op on iref_sum vref bleed bleed vdd vss sum_load
 
 * Slicers: data at zero, error at +dLev
 Xlevel lev5 lev4 lev3 lev2 lev1 lev0 iref_level vref refp refn vdd vss level_dac

@@ -2,153 +2,107 @@ Equalizer budgets from the model
 ================================
 
 This page is written by ``make study`` (``python3 -m model.study``) and is not edited by hand.
-Every figure comes from the adaptive equalizer model at commit bce804e, with each corner's tap
+Every figure comes from the adaptive equalizer model at commit d2e942d-dirty, with each corner's tap
 parameters taken from block runs on the extracted leaf cells, loaded by the equalizer's output
-node (155 fF a side beside the mirror's own drains). Each run adapts from reset over
+node (155 fF a side beside the mirror's own drains), and each corner's weight at full
+code taken from a block run of the extracted weight DAC. Each run adapts from reset over
 200000 bits of PRBS7 through 350 m of OM1 and judges the vertical eye at the slicers' phase
 over the last 10000 bits. The aim is 110 mV at every corner, which leaves 10 mV above the
 specification's 100 mV for the circuits that the model does not hold yet.
 
+Three held sections step on the same clock edge, so the pre, main and post taps hold the data
+after one, two and three sections. Each section scales its input by its gain, and its held
+steps settle through one pole. The all-pass form keeps the pre tap on the data itself and
+delays the main and post taps through one and two sections with the same gain and pole, at
+either edge of a delay tolerance of 15% of a UI.
+
 Chosen budgets
 --------------
 
-============================  ============================
-Budget                        Value
-============================  ============================
-Weight DAC                    6 bits, codes -31 to +31
-dLev DAC                      6 bits of 4 mV, start code 0
-Accumulator fraction (mu)     3 bits, mu = 1/8 LSB a step
-Update divider                32, one update every 25.6 ns
-DAC settling to half an LSB   within 25.6 ns
-Delay of each section         1 UI within +/-15%
-Bandwidth after two sections  at least 1.25 GHz
-============================  ============================
+===========================  ================================
+Budget                       Value
+===========================  ================================
+Section form                 held, three sections on one edge
+Section gain                 at least 0.90
+Held step settled to 1%      within 400 ps of the edge
+Weight DAC                   6 bits, codes -31 to +31
+dLev DAC                     6 bits of 4 mV, start code 0
+Accumulator fraction (mu)    3 bits, mu = 1/8 LSB a step
+Update divider               32, one update every 25.6 ns
+DAC settling to half an LSB  within 25.6 ns
+===========================  ================================
 
-At the edge of these budgets the worst adapted eye over the five corners, both delay forms and
-both signs of the delay error is 116.7 mV (at least the 110 mV aim).
+At the edge of these budgets the worst adapted eye over the five corners is 146.2 mV (at least the 110 mV aim).
 
-A tolerance of 25% with 0.94 GHz after two sections gives 104.2 mV on the same grid.
+=======  =================  ======  ===================
+Corner   DAC full scale mV  Eye mV  Pre post dLev codes
+=======  =================  ======  ===================
+tt       352.0              168.2   -12 -17 23
+ss_hot   362.6              146.2   -12 -20 20
+ss_cold  356.0              146.9   -12 -17 20
+ff_cold  338.2              183.1   -12 -16 26
+ff_hot   408.8              182.1   -12 -17 25
+=======  =================  ======  ===================
 
-The dither of the codes at convergence costs 2.2 mV of eye with a 6-bit DAC, against 7.6 mV
+With the same gain and pole the all-pass form gives 129.7 mV at the edge of its delay
+tolerance, and over the whole grid its worst eye is 102.0 mV against 109.5 mV
+for held sections. The held form is chosen because its delay is one clock period at every corner,
+where a continuous delay would follow gm/C over the corners and need a tuning loop.
+At 400 ps the held form keeps the aim down to a section gain of 0.80.
+
+The dither of the codes at convergence costs 4.4 mV of eye with a 6-bit DAC, against 7.3 mV
 with 5 bits and 0.0 mV with 8. With mu = 1/8 LSB and one update in 32 bits the codes
-settle within 24.0 us of reset at every corner and dither by 2 LSB peak to peak, where a whole-LSB step dithers by 14.
-Over the whole grid the worst all-pass eye is 89.1 mV and the worst sampled eye 113.3 mV, so the
-delay budget is set by the all-pass form, and a sampled delay would leave more margin.
+settle within 14.3 us of reset at every corner and dither by 2 LSB peak to peak, where a whole-LSB step dithers by 9.
 
-Codes at the edge of the budgets
---------------------------------
+Section gain against settling, held form
+----------------------------------------
 
-Final pre, post and dLev codes (medians over the judged bits). The side taps' codes must stay inside
-+/-31, so that the 1:3 output mirrors keep range to follow the fibre.
+Worst adapted eye in mV over the five corners.
 
-=======  =======  =====  ======  ===  ====  ====
-Corner   Form     Error  Eye mV  Pre  Post  dLev
-=======  =======  =====  ======  ===  ====  ====
-tt       allpass  +15%   143.3   -15  -23   22
-tt       allpass  -15%   145.9   -16  -22   21
-tt       sampled  +15%   156.1   -18  -17   24
-tt       sampled  -15%   159.8   -14  -19   23
-ss_hot   allpass  +15%   116.7   -15  -27   19
-ss_hot   allpass  -15%   121.4   -18  -23   18
-ss_hot   sampled  +15%   131.8   -19  -19   20
-ss_hot   sampled  -15%   138.7   -13  -20   19
-ss_cold  allpass  +15%   120.9   -15  -26   19
-ss_cold  allpass  -15%   127.0   -15  -23   18
-ss_cold  sampled  +15%   133.9   -18  -18   21
-ss_cold  sampled  -15%   140.8   -14  -19   20
-ff_cold  allpass  +15%   167.1   -15  -23   26
-ff_cold  allpass  -15%   173.2   -15  -21   24
-ff_cold  sampled  +15%   185.4   -16  -16   27
-ff_cold  sampled  -15%   187.3   -13  -18   26
-ff_hot   allpass  +15%   130.0   -15  -24   21
-ff_hot   allpass  -15%   134.6   -16  -22   19
-ff_hot   sampled  +15%   140.2   -18  -18   22
-ff_hot   sampled  -15%   148.4   -14  -18   21
-=======  =======  =====  ======  ===  ====  ====
+====  ======  ======  ======  ======  ======
+Gain  200 ps  300 ps  400 ps  500 ps  600 ps
+====  ======  ======  ======  ======  ======
+0.80  118.2   116.6   114.7   110.8   109.5
+0.85  133.1   132.3   130.2   126.7   124.5
+0.90  150.3   148.1   146.2   141.8   138.0
+0.95  169.4   164.6   163.3   161.4   156.2
+1.00  185.1   182.3   179.6   175.3   173.3
+====  ======  ======  ======  ======  ======
 
-Delay tolerance against bandwidth
----------------------------------
+Section gain against settling, allpass form
+-------------------------------------------
 
-Worst adapted eye in mV over the five corners, both forms and both signs of the error.
+Worst adapted eye in mV over the five corners and both edges of the delay tolerance.
 
-=========  ========  ========  ========  =======  =====
-Tolerance  0.75 GHz  0.94 GHz  1.25 GHz  1.5 GHz  2 GHz
-=========  ========  ========  ========  =======  =====
-10%        107.8     115.1     119.1     122.1    124.2
-15%        104.5     111.6     116.7     117.3    122.6
-20%        101.1     108.4     110.5     111.9    114.6
-25%        96.1      104.2     104.8     109.3    115.9
-30%        89.1      99.5      107.8     106.4    110.4
-=========  ========  ========  ========  =======  =====
+====  ======  ======  ======  ======  ======
+Gain  200 ps  300 ps  400 ps  500 ps  600 ps
+====  ======  ======  ======  ======  ======
+0.80  122.2   118.2   110.8   108.5   102.0
+0.85  130.8   128.2   123.5   116.5   112.6
+0.90  135.6   132.5   129.7   125.5   119.5
+0.95  143.9   138.0   132.0   129.0   125.9
+1.00  151.6   145.3   140.4   132.0   128.2
+====  ======  ======  ======  ======  ======
 
-Delay error, allpass sections at 2 GHz
---------------------------------------
+Delay error, all-pass sections at 2 GHz
+---------------------------------------
 
-Adapted eye in mV.
+Adapted eye in mV, unit section gain.
 
 =====  =====  ======  =======  =======  ======
 Error  tt     ss_hot  ss_cold  ff_cold  ff_hot
 =====  =====  ======  =======  =======  ======
--30%   141.9  117.0   120.6    167.0    130.8
--20%   147.4  122.6   125.8    173.7    135.1
--10%   150.7  125.8   130.0    174.8    137.5
-+0%    151.3  125.7   128.9    178.2    138.9
-+10%   151.2  124.2   129.4    175.2    136.6
-+20%   145.4  114.6   125.7    167.8    133.5
-+30%   139.2  110.4   117.0    157.9    125.7
+-30%   169.6  145.1   147.3    192.9    184.0
+-20%   178.0  153.0   153.9    200.0    192.9
+-10%   183.2  155.9   153.2    204.9    196.5
++0%    182.2  155.2   157.5    204.2    198.2
++10%   180.6  151.5   152.8    201.2    194.3
++20%   169.9  148.8   149.3    193.6    186.2
++30%   168.0  140.3   144.7    180.5    180.6
 =====  =====  ======  =======  =======  ======
 
-Delay error, sampled sections at 2 GHz
---------------------------------------
-
-Adapted eye in mV.
-
-=====  =====  ======  =======  =======  ======
-Error  tt     ss_hot  ss_cold  ff_cold  ff_hot
-=====  =====  ======  =======  =======  ======
--30%   141.2  125.5   126.4    157.0    130.4
--20%   162.4  139.9   140.0    182.8    147.1
--10%   168.4  144.2   145.3    189.2    153.2
-+0%    164.4  142.6   143.1    190.1    150.0
-+10%   157.3  139.2   136.6    187.0    143.1
-+20%   161.8  132.5   133.9    183.4    143.7
-+30%   152.6  129.3   132.3    172.4    139.6
-=====  =====  ======  =======  =======  ======
-
-Bandwidth after two allpass sections, no delay error
-----------------------------------------------------
-
-Adapted eye in mV.
-
-=========  =====  ======  =======  =======  ======
-Bandwidth  tt     ss_hot  ss_cold  ff_cold  ff_hot
-=========  =====  ======  =======  =======  ======
-0.5 GHz    120.1  98.6    103.0    137.2    109.1
-0.75 GHz   133.9  112.2   118.8    160.8    124.9
-0.94 GHz   143.7  118.9   121.7    166.1    131.8
-1.25 GHz   148.9  121.7   125.3    173.1    133.7
-1.5 GHz    149.1  125.2   127.8    176.0    136.6
-2 GHz      151.3  125.7   128.9    178.2    138.9
-=========  =====  ======  =======  =======  ======
-
-Bandwidth after two sampled sections, no delay error
-----------------------------------------------------
-
-Adapted eye in mV.
-
-=========  =====  ======  =======  =======  ======
-Bandwidth  tt     ss_hot  ss_cold  ff_cold  ff_hot
-=========  =====  ======  =======  =======  ======
-0.5 GHz    144.1  117.6   124.5    167.4    131.1
-0.75 GHz   157.8  132.1   135.6    181.5    145.0
-0.94 GHz   164.1  136.1   140.8    186.2    147.4
-1.25 GHz   164.2  140.4   143.4    188.8    148.8
-1.5 GHz    164.5  141.4   144.2    189.8    150.0
-2 GHz      164.4  142.6   143.1    190.1    150.0
-=========  =====  ======  =======  =======  ======
-
-DAC bits, all-pass sections at the edge of their budget
--------------------------------------------------------
+DAC bits, held sections at the edge of their budget
+---------------------------------------------------
 
 Adapted eye in mV, then the peak-to-peak dither of the pre and post codes over the judged bits in LSB,
 and the eye lost to it against the codes held at their medians.
@@ -156,14 +110,14 @@ and the eye lost to it against the codes held at their medians.
 ====  ======  ==========  ===========  ===========  ==========  ======  =======
 Bits  tt eye  ss_hot eye  ss_cold eye  ff_cold eye  ff_hot eye  dither  loss mV
 ====  ======  ==========  ===========  ===========  ==========  ======  =======
-5     140.8   113.7       116.5        162.7        129.2       3       7.6
-6     143.3   116.7       120.9        167.1        130.0       2       2.2
-7     143.5   116.7       122.1        168.5        131.8       3       1.1
-8     144.1   118.6       124.1        168.8        131.8       3       0.0
+5     164.1   143.6       145.0        179.3        176.6       2       7.3
+6     168.2   146.2       146.9        183.1        182.1       2       4.4
+7     171.3   148.4       147.5        186.4        183.6       3       0.5
+8     171.0   148.6       148.1        187.0        184.4       3       0.0
 ====  ======  ==========  ===========  ===========  ==========  ======  =======
 
-mu and the update divider, all-pass sections at the edge of their budget
-------------------------------------------------------------------------
+mu and the update divider, held sections at the edge of their budget
+--------------------------------------------------------------------
 
 Worst adapted eye over the corners in mV, the longest convergence from reset in us (until every code
 first comes within two codes of its median over the judged bits), and the largest dither in LSB.
@@ -171,26 +125,26 @@ first comes within two codes of its median over the judged bits), and the larges
 ========  =======  ======  ============  ======
 mu (LSB)  Divider  Eye mV  Converged us  Dither
 ========  =======  ======  ============  ======
-1/1       8        103.8   1.8           14
-1/1       16       106.8   3.2           13
-1/1       32       107.6   6.6           14
-1/1       64       108.8   12.3          13
-1/2       8        109.5   2.0           8
-1/2       16       109.6   3.8           7
-1/2       32       109.3   7.7           8
-1/2       64       111.2   18.6          6
-1/4       8        115.3   3.3           4
-1/4       16       112.6   8.2           4
-1/4       32       114.5   11.0          4
-1/4       64       112.8   27.8          3
-1/8       8        115.3   5.8           2
-1/8       16       112.6   14.7          2
-1/8       32       116.7   24.0          2
-1/8       64       116.7   54.9          2
-1/16      8        115.6   11.5          2
-1/16      16       113.9   29.3          1
-1/16      32       116.7   43.5          1
-1/16      64       119.1   83.6          1
+1/1       8        135.9   1.4           10
+1/1       16       138.0   2.8           11
+1/1       32       134.0   6.2           9
+1/1       64       139.5   11.9          7
+1/2       8        141.2   1.6           7
+1/2       16       142.9   3.2           6
+1/2       32       143.7   7.0           6
+1/2       64       143.0   13.5          5
+1/4       8        144.3   2.1           4
+1/4       16       144.4   4.7           4
+1/4       32       145.2   9.8           5
+1/4       64       146.8   18.6          3
+1/8       8        146.0   3.4           3
+1/8       16       146.5   7.2           2
+1/8       32       146.2   14.3          2
+1/8       64       147.4   28.4          2
+1/16      8        147.1   6.0           2
+1/16      16       147.3   13.3          1
+1/16      32       147.3   27.2          1
+1/16      64       147.4   48.6          2
 ========  =======  ======  ============  ======
 
 Every run
@@ -199,757 +153,537 @@ Every run
 Each run of the study with its settings, its adapted eye, its convergence time from reset and the
 peak-to-peak dither of the pre and post codes over the judged bits.
 
-=========  =======  =======  =====  ====  ====  ====  =======  ======  ========  ======  ===========
-Sweep      Corner   Form     Error  GHz   Bits  mu    Divider  Eye mV  Conv. us  Dither  Codes
-=========  =======  =======  =====  ====  ====  ====  =======  ======  ========  ======  ===========
-error      tt       allpass  -30%   2     6     1/8   32       141.9   16.9      2       -17 -22 19
-error      tt       allpass  -20%   2     6     1/8   32       147.4   16.8      2       -15 -22 21
-error      tt       allpass  -10%   2     6     1/8   32       150.7   16.9      2       -15 -22 21
-error      tt       allpass  +0%    2     6     1/8   32       151.3   16.9      2       -15 -22 22
-error      tt       allpass  +10%   2     6     1/8   32       151.2   16.9      2       -14 -22 22
-error      tt       allpass  +20%   2     6     1/8   32       145.4   20.1      2       -14 -24 23
-error      tt       allpass  +30%   2     6     1/8   32       139.2   26.5      1       -12 -28 22
-error      tt       sampled  -30%   2     6     1/8   32       141.2   19.7      2       -11 -28 19
-error      tt       sampled  -20%   2     6     1/8   32       162.4   16.3      2       -13 -20 22
-error      tt       sampled  -10%   2     6     1/8   32       168.4   13.8      2       -14 -17 23
-error      tt       sampled  +0%    2     6     1/8   32       164.4   17.3      1       -16 -16 24
-error      tt       sampled  +10%   2     6     1/8   32       157.3   19.4      1       -17 -17 24
-error      tt       sampled  +20%   2     6     1/8   32       161.8   17.1      1       -17 -16 24
-error      tt       sampled  +30%   2     6     1/8   32       152.6   18.4      1       -17 -16 24
-error      ss_hot   allpass  -30%   2     6     1/8   32       117.0   17.9      2       -19 -24 16
-error      ss_hot   allpass  -20%   2     6     1/8   32       122.6   17.5      2       -17 -23 17
-error      ss_hot   allpass  -10%   2     6     1/8   32       125.8   16.9      2       -17 -22 18
-error      ss_hot   allpass  +0%    2     6     1/8   32       125.7   16.9      2       -16 -22 18
-error      ss_hot   allpass  +10%   2     6     1/8   32       124.2   20.8      3       -14 -26 19
-error      ss_hot   allpass  +20%   2     6     1/8   32       114.6   27.4      2       -15 -29 19
-error      ss_hot   allpass  +30%   2     6     1/8   32       110.4   30.6      2       -15 -30 20
-error      ss_hot   sampled  -30%   2     6     1/8   32       125.5   17.3      2       -12 -27 17
-error      ss_hot   sampled  -20%   2     6     1/8   32       139.9   14.0      2       -13 -20 19
-error      ss_hot   sampled  -10%   2     6     1/8   32       144.2   13.8      1       -13 -18 20
-error      ss_hot   sampled  +0%    2     6     1/8   32       142.6   16.7      1       -15 -18 20
-error      ss_hot   sampled  +10%   2     6     1/8   32       139.2   16.0      2       -16 -18 20
-error      ss_hot   sampled  +20%   2     6     1/8   32       132.5   23.3      1       -18 -19 21
-error      ss_hot   sampled  +30%   2     6     1/8   32       129.3   24.0      2       -19 -20 21
-error      ss_cold  allpass  -30%   2     6     1/8   32       120.6   17.1      3       -18 -22 17
-error      ss_cold  allpass  -20%   2     6     1/8   32       125.8   17.5      2       -17 -22 18
-error      ss_cold  allpass  -10%   2     6     1/8   32       130.0   16.7      2       -16 -21 18
-error      ss_cold  allpass  +0%    2     6     1/8   32       128.9   16.9      3       -15 -21 19
-error      ss_cold  allpass  +10%   2     6     1/8   32       129.4   17.6      2       -13 -24 19
-error      ss_cold  allpass  +20%   2     6     1/8   32       125.7   20.1      2       -13 -25 20
-error      ss_cold  allpass  +30%   2     6     1/8   32       117.0   26.8      2       -15 -28 20
-error      ss_cold  sampled  -30%   2     6     1/8   32       126.4   17.1      2       -11 -27 17
-error      ss_cold  sampled  -20%   2     6     1/8   32       140.0   14.3      1       -12 -20 19
-error      ss_cold  sampled  -10%   2     6     1/8   32       145.3   13.8      1       -13 -17 20
-error      ss_cold  sampled  +0%    2     6     1/8   32       143.1   14.8      1       -15 -16 21
-error      ss_cold  sampled  +10%   2     6     1/8   32       136.6   19.4      1       -17 -17 21
-error      ss_cold  sampled  +20%   2     6     1/8   32       133.9   23.3      2       -18 -18 21
-error      ss_cold  sampled  +30%   2     6     1/8   32       132.3   16.7      1       -17 -16 21
-error      ff_cold  allpass  -30%   2     6     1/8   32       167.0   17.0      2       -18 -20 23
-error      ff_cold  allpass  -20%   2     6     1/8   32       173.7   16.7      2       -17 -19 24
-error      ff_cold  allpass  -10%   2     6     1/8   32       174.8   16.9      2       -14 -21 25
-error      ff_cold  allpass  +0%    2     6     1/8   32       178.2   16.9      2       -13 -21 26
-error      ff_cold  allpass  +10%   2     6     1/8   32       175.2   17.5      2       -13 -22 26
-error      ff_cold  allpass  +20%   2     6     1/8   32       167.8   23.2      2       -14 -24 26
-error      ff_cold  allpass  +30%   2     6     1/8   32       157.9   26.6      2       -14 -26 26
-error      ff_cold  sampled  -30%   2     6     1/8   32       157.0   21.2      2       -11 -30 22
-error      ff_cold  sampled  -20%   2     6     1/8   32       182.8   16.9      2       -13 -20 25
-error      ff_cold  sampled  -10%   2     6     1/8   32       189.2   14.1      1       -14 -16 27
-error      ff_cold  sampled  +0%    2     6     1/8   32       190.1   17.1      1       -16 -15 28
-error      ff_cold  sampled  +10%   2     6     1/8   32       187.0   16.4      1       -16 -15 28
-error      ff_cold  sampled  +20%   2     6     1/8   32       183.4   14.3      1       -15 -14 28
-error      ff_cold  sampled  +30%   2     6     1/8   32       172.4   14.3      1       -16 -14 28
-error      ff_hot   allpass  -30%   2     6     1/8   32       130.8   16.9      2       -17 -22 18
-error      ff_hot   allpass  -20%   2     6     1/8   32       135.1   16.9      2       -15 -22 19
-error      ff_hot   allpass  -10%   2     6     1/8   32       137.5   16.8      2       -14 -22 20
-error      ff_hot   allpass  +0%    2     6     1/8   32       138.9   16.9      2       -14 -22 20
-error      ff_hot   allpass  +10%   2     6     1/8   32       136.6   17.6      2       -14 -23 21
-error      ff_hot   allpass  +20%   2     6     1/8   32       133.5   20.7      2       -14 -24 21
-error      ff_hot   allpass  +30%   2     6     1/8   32       125.7   26.8      1       -13 -28 21
-error      ff_hot   sampled  -30%   2     6     1/8   32       130.4   20.0      2       -11 -28 18
-error      ff_hot   sampled  -20%   2     6     1/8   32       147.1   14.7      1       -12 -20 20
-error      ff_hot   sampled  -10%   2     6     1/8   32       153.2   14.2      2       -13 -17 22
-error      ff_hot   sampled  +0%    2     6     1/8   32       150.0   16.0      1       -15 -17 22
-error      ff_hot   sampled  +10%   2     6     1/8   32       143.1   20.0      1       -17 -17 22
-error      ff_hot   sampled  +20%   2     6     1/8   32       143.7   20.0      1       -17 -17 22
-error      ff_hot   sampled  +30%   2     6     1/8   32       139.6   20.0      1       -18 -16 22
-bandwidth  tt       allpass  +0%    0.5   6     1/8   32       120.1   27.3      1       -16 -31 20
-bandwidth  tt       allpass  +0%    0.75  6     1/8   32       133.9   24.1      2       -16 -27 21
-bandwidth  tt       allpass  +0%    0.94  6     1/8   32       143.7   20.0      2       -15 -24 22
-bandwidth  tt       allpass  +0%    1.25  6     1/8   32       148.9   17.1      2       -14 -23 22
-bandwidth  tt       allpass  +0%    1.5   6     1/8   32       149.1   17.1      2       -15 -22 22
-bandwidth  tt       allpass  +0%    2     6     1/8   32       151.3   16.9      2       -15 -22 22
-bandwidth  tt       sampled  +0%    0.5   6     1/8   32       144.1   19.5      2       -15 -24 22
-bandwidth  tt       sampled  +0%    0.75  6     1/8   32       157.8   19.4      2       -16 -19 23
-bandwidth  tt       sampled  +0%    0.94  6     1/8   32       164.1   14.3      1       -14 -18 23
-bandwidth  tt       sampled  +0%    1.25  6     1/8   32       164.2   16.0      2       -15 -16 24
-bandwidth  tt       sampled  +0%    1.5   6     1/8   32       164.5   16.2      1       -15 -16 24
-bandwidth  tt       sampled  +0%    2     6     1/8   32       164.4   17.3      1       -16 -16 24
-bandwidth  ss_hot   allpass  +0%    0.5   6     1/8   32       98.6    24.0      1       -18 -31 17
-bandwidth  ss_hot   allpass  +0%    0.75  6     1/8   32       112.2   20.8      2       -17 -27 18
-bandwidth  ss_hot   allpass  +0%    0.94  6     1/8   32       118.9   19.5      2       -17 -25 18
-bandwidth  ss_hot   allpass  +0%    1.25  6     1/8   32       121.7   17.6      2       -16 -24 18
-bandwidth  ss_hot   allpass  +0%    1.5   6     1/8   32       125.2   17.5      2       -15 -24 19
-bandwidth  ss_hot   allpass  +0%    2     6     1/8   32       125.7   16.9      2       -16 -22 18
-bandwidth  ss_hot   sampled  +0%    0.5   6     1/8   32       117.6   23.3      2       -15 -28 19
-bandwidth  ss_hot   sampled  +0%    0.75  6     1/8   32       132.1   17.3      2       -15 -21 20
-bandwidth  ss_hot   sampled  +0%    0.94  6     1/8   32       136.1   16.9      1       -15 -19 20
-bandwidth  ss_hot   sampled  +0%    1.25  6     1/8   32       140.4   17.1      1       -16 -18 20
-bandwidth  ss_hot   sampled  +0%    1.5   6     1/8   32       141.4   16.9      2       -15 -18 20
-bandwidth  ss_hot   sampled  +0%    2     6     1/8   32       142.6   16.7      1       -15 -18 20
-bandwidth  ss_cold  allpass  +0%    0.5   6     1/8   32       103.0   26.6      2       -18 -31 17
-bandwidth  ss_cold  allpass  +0%    0.75  6     1/8   32       118.8   17.6      3       -16 -24 19
-bandwidth  ss_cold  allpass  +0%    0.94  6     1/8   32       121.7   20.3      2       -16 -24 19
-bandwidth  ss_cold  allpass  +0%    1.25  6     1/8   32       125.3   17.6      2       -16 -23 19
-bandwidth  ss_cold  allpass  +0%    1.5   6     1/8   32       127.8   20.1      2       -15 -24 19
-bandwidth  ss_cold  allpass  +0%    2     6     1/8   32       128.9   16.9      3       -15 -21 19
-bandwidth  ss_cold  sampled  +0%    0.5   6     1/8   32       124.5   19.5      2       -15 -25 19
-bandwidth  ss_cold  sampled  +0%    0.75  6     1/8   32       135.6   16.9      2       -15 -19 20
-bandwidth  ss_cold  sampled  +0%    0.94  6     1/8   32       140.8   16.0      2       -15 -18 20
-bandwidth  ss_cold  sampled  +0%    1.25  6     1/8   32       143.4   16.0      1       -15 -17 21
-bandwidth  ss_cold  sampled  +0%    1.5   6     1/8   32       144.2   16.0      1       -15 -17 21
-bandwidth  ss_cold  sampled  +0%    2     6     1/8   32       143.1   14.8      1       -15 -16 21
-bandwidth  ff_cold  allpass  +0%    0.5   6     1/8   32       137.2   26.6      2       -18 -29 23
-bandwidth  ff_cold  allpass  +0%    0.75  6     1/8   32       160.8   23.4      1       -15 -25 24
-bandwidth  ff_cold  allpass  +0%    0.94  6     1/8   32       166.1   20.7      2       -14 -24 25
-bandwidth  ff_cold  allpass  +0%    1.25  6     1/8   32       173.1   16.9      2       -13 -22 25
-bandwidth  ff_cold  allpass  +0%    1.5   6     1/8   32       176.0   17.0      2       -14 -21 26
-bandwidth  ff_cold  allpass  +0%    2     6     1/8   32       178.2   16.9      2       -13 -21 26
-bandwidth  ff_cold  sampled  +0%    0.5   6     1/8   32       167.4   17.5      2       -14 -23 26
-bandwidth  ff_cold  sampled  +0%    0.75  6     1/8   32       181.5   16.9      2       -16 -17 27
-bandwidth  ff_cold  sampled  +0%    0.94  6     1/8   32       186.2   17.1      1       -16 -16 27
-bandwidth  ff_cold  sampled  +0%    1.25  6     1/8   32       188.8   19.4      1       -16 -15 27
-bandwidth  ff_cold  sampled  +0%    1.5   6     1/8   32       189.8   17.1      1       -16 -15 27
-bandwidth  ff_cold  sampled  +0%    2     6     1/8   32       190.1   17.1      1       -16 -15 28
-bandwidth  ff_hot   allpass  +0%    0.5   6     1/8   32       109.1   24.0      2       -18 -29 19
-bandwidth  ff_hot   allpass  +0%    0.75  6     1/8   32       124.9   20.7      2       -15 -26 20
-bandwidth  ff_hot   allpass  +0%    0.94  6     1/8   32       131.8   17.5      2       -13 -24 20
-bandwidth  ff_hot   allpass  +0%    1.25  6     1/8   32       133.7   20.1      2       -14 -24 20
-bandwidth  ff_hot   allpass  +0%    1.5   6     1/8   32       136.6   17.1      2       -15 -22 20
-bandwidth  ff_hot   allpass  +0%    2     6     1/8   32       138.9   16.9      2       -14 -22 20
-bandwidth  ff_hot   sampled  +0%    0.5   6     1/8   32       131.1   17.6      2       -15 -24 20
-bandwidth  ff_hot   sampled  +0%    0.75  6     1/8   32       145.0   16.9      2       -15 -19 21
-bandwidth  ff_hot   sampled  +0%    0.94  6     1/8   32       147.4   16.2      1       -16 -17 22
-bandwidth  ff_hot   sampled  +0%    1.25  6     1/8   32       148.8   16.0      2       -15 -17 22
-bandwidth  ff_hot   sampled  +0%    1.5   6     1/8   32       150.0   16.0      1       -15 -17 22
-bandwidth  ff_hot   sampled  +0%    2     6     1/8   32       150.0   16.0      1       -15 -17 22
-bits       tt       allpass  +15%   1.25  5     1/8   32       140.8   9.8       2       -7 -11 22
-bits       tt       allpass  +15%   1.25  6     1/8   32       143.3   17.6      2       -15 -23 22
-bits       tt       allpass  +15%   1.25  7     1/8   32       143.5   43.6      3       -32 -49 22
-bits       tt       allpass  +15%   1.25  8     1/8   32       144.1   94.9      2       -64 -97 22
-mu         tt       allpass  +15%   1.25  6     1/1   8        123.6   1.8       12      -15 -24 22
-mu         tt       allpass  +15%   1.25  6     1/1   16       124.1   2.8       9       -17 -25 22
-mu         tt       allpass  +15%   1.25  6     1/1   32       134.3   5.7       12      -16 -23 22
-mu         tt       allpass  +15%   1.25  6     1/1   64       135.3   10.0      8       -16 -23 22
-mu         tt       allpass  +15%   1.25  6     1/2   8        136.6   1.8       7       -16 -23 22
-mu         tt       allpass  +15%   1.25  6     1/2   16       134.4   3.7       5       -16 -25 22
-mu         tt       allpass  +15%   1.25  6     1/2   32       137.9   7.1       7       -15 -23 22
-mu         tt       allpass  +15%   1.25  6     1/2   64       138.1   14.8      6       -15 -24 22
-mu         tt       allpass  +15%   1.25  6     1/4   8        136.6   3.3       4       -16 -25 22
-mu         tt       allpass  +15%   1.25  6     1/4   16       140.6   6.8       2       -17 -24 22
-mu         tt       allpass  +15%   1.25  6     1/4   32       141.8   10.4      3       -15 -23 23
-mu         tt       allpass  +15%   1.25  6     1/4   64       140.8   26.5      3       -15 -25 22
-mu         tt       allpass  +15%   1.25  6     1/8   8        139.5   5.7       1       -16 -24 22
-mu         tt       allpass  +15%   1.25  6     1/8   16       140.7   10.3      1       -17 -24 22
-mu         tt       allpass  +15%   1.25  6     1/8   32       143.3   17.6      2       -15 -23 22
-mu         tt       allpass  +15%   1.25  6     1/8   64       143.8   38.7      2       -15 -24 22
-mu         tt       allpass  +15%   1.25  6     1/16  8        139.5   9.8       1       -16 -24 22
-mu         tt       allpass  +15%   1.25  6     1/16  16       140.7   19.8      1       -17 -24 22
-mu         tt       allpass  +15%   1.25  6     1/16  32       143.3   33.3      1       -15 -23 22
-mu         tt       allpass  +15%   1.25  6     1/16  64       141.3   78.8      1       -15 -25 22
-bits       ss_hot   allpass  +15%   1.25  5     1/8   32       113.7   10.2      2       -7 -13 19
-bits       ss_hot   allpass  +15%   1.25  6     1/8   32       116.7   24.0      2       -15 -27 19
-bits       ss_hot   allpass  +15%   1.25  7     1/8   32       116.7   53.4      2       -32 -56 19
-bits       ss_hot   allpass  +15%   1.25  8     1/8   32       118.6   111.8     2       -64 -111 19
-mu         ss_hot   allpass  +15%   1.25  6     1/1   8        103.8   1.2       13      -16 -26 19
-mu         ss_hot   allpass  +15%   1.25  6     1/1   16       106.8   2.6       13      -16 -28 18
-mu         ss_hot   allpass  +15%   1.25  6     1/1   32       107.6   5.3       11      -15 -26 19
-mu         ss_hot   allpass  +15%   1.25  6     1/1   64       110.1   11.5      10      -13 -26 19
-mu         ss_hot   allpass  +15%   1.25  6     1/2   8        109.5   1.7       8       -16 -26 19
-mu         ss_hot   allpass  +15%   1.25  6     1/2   16       109.6   3.7       7       -16 -27 18
-mu         ss_hot   allpass  +15%   1.25  6     1/2   32       109.3   7.3       7       -15 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/2   64       111.2   18.4      5       -14 -28 19
-mu         ss_hot   allpass  +15%   1.25  6     1/4   8        115.3   3.3       4       -16 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/4   16       112.6   8.2       4       -16 -28 19
-mu         ss_hot   allpass  +15%   1.25  6     1/4   32       114.5   11.0      4       -15 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/4   64       112.8   27.8      3       -14 -28 19
-mu         ss_hot   allpass  +15%   1.25  6     1/8   8        115.3   5.8       2       -16 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/8   16       112.6   14.7      2       -16 -28 19
-mu         ss_hot   allpass  +15%   1.25  6     1/8   32       116.7   24.0      2       -15 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/8   64       116.7   54.9      1       -15 -28 18
-mu         ss_hot   allpass  +15%   1.25  6     1/16  8        115.6   11.5      1       -17 -27 18
-mu         ss_hot   allpass  +15%   1.25  6     1/16  16       113.9   29.3      1       -17 -28 19
-mu         ss_hot   allpass  +15%   1.25  6     1/16  32       116.7   43.5      1       -16 -27 19
-mu         ss_hot   allpass  +15%   1.25  6     1/16  64       119.1   83.6      1       -15 -27 18
-bits       ss_cold  allpass  +15%   1.25  5     1/8   32       116.5   8.7       3       -7 -12 19
-bits       ss_cold  allpass  +15%   1.25  6     1/8   32       120.9   23.3      2       -15 -26 19
-bits       ss_cold  allpass  +15%   1.25  7     1/8   32       122.1   50.1      2       -30 -52 19
-bits       ss_cold  allpass  +15%   1.25  8     1/8   32       124.1   111.8     3       -60 -104 19
-mu         ss_cold  allpass  +15%   1.25  6     1/1   8        109.9   1.2       14      -12 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/1   16       109.8   2.9       10      -16 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/1   32       111.0   5.7       12      -14 -25 20
-mu         ss_cold  allpass  +15%   1.25  6     1/1   64       108.8   12.1      13      -11 -27 19
-mu         ss_cold  allpass  +15%   1.25  6     1/2   8        117.4   1.7       6       -14 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/2   16       111.7   3.7       5       -16 -27 19
-mu         ss_cold  allpass  +15%   1.25  6     1/2   32       118.5   7.1       6       -14 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/2   64       114.0   18.6      5       -15 -27 19
-mu         ss_cold  allpass  +15%   1.25  6     1/4   8        120.0   2.6       3       -15 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/4   16       116.8   7.0       2       -15 -27 19
-mu         ss_cold  allpass  +15%   1.25  6     1/4   32       120.9   10.4      3       -14 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/4   64       118.7   26.9      3       -15 -27 19
-mu         ss_cold  allpass  +15%   1.25  6     1/8   8        120.4   5.0       1       -15 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/8   16       119.3   11.8      1       -15 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/8   32       120.9   23.3      2       -15 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/8   64       120.2   44.4      2       -14 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/16  8        120.4   9.8       1       -15 -25 19
-mu         ss_cold  allpass  +15%   1.25  6     1/16  16       120.6   21.2      1       -15 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/16  32       122.0   39.8      1       -15 -26 19
-mu         ss_cold  allpass  +15%   1.25  6     1/16  64       122.6   80.9      1       -14 -26 19
-bits       ff_cold  allpass  +15%   1.25  5     1/8   32       162.7   9.9       2       -7 -11 26
-bits       ff_cold  allpass  +15%   1.25  6     1/8   32       167.1   20.7      2       -15 -23 26
-bits       ff_cold  allpass  +15%   1.25  7     1/8   32       168.5   43.6      2       -30 -47 26
-bits       ff_cold  allpass  +15%   1.25  8     1/8   32       168.8   92.2      2       -61 -94 26
-mu         ff_cold  allpass  +15%   1.25  6     1/1   8        150.9   1.4       11      -13 -22 26
-mu         ff_cold  allpass  +15%   1.25  6     1/1   16       147.0   3.2       9       -15 -25 25
-mu         ff_cold  allpass  +15%   1.25  6     1/1   32       151.2   6.6       14      -14 -23 26
-mu         ff_cold  allpass  +15%   1.25  6     1/1   64       158.5   12.3      9       -13 -23 25
-mu         ff_cold  allpass  +15%   1.25  6     1/2   8        159.7   2.0       6       -15 -21 26
-mu         ff_cold  allpass  +15%   1.25  6     1/2   16       161.4   3.8       6       -15 -23 25
-mu         ff_cold  allpass  +15%   1.25  6     1/2   32       161.2   7.7       8       -15 -23 26
-mu         ff_cold  allpass  +15%   1.25  6     1/2   64       160.1   18.4      6       -14 -24 26
-mu         ff_cold  allpass  +15%   1.25  6     1/4   8        163.2   2.5       4       -15 -22 26
-mu         ff_cold  allpass  +15%   1.25  6     1/4   16       165.3   5.4       4       -15 -23 25
-mu         ff_cold  allpass  +15%   1.25  6     1/4   32       166.0   10.6      3       -15 -23 26
-mu         ff_cold  allpass  +15%   1.25  6     1/4   64       164.6   25.7      3       -15 -24 25
-mu         ff_cold  allpass  +15%   1.25  6     1/8   8        165.2   4.7       2       -16 -22 26
-mu         ff_cold  allpass  +15%   1.25  6     1/8   16       166.4   10.2      2       -15 -23 25
-mu         ff_cold  allpass  +15%   1.25  6     1/8   32       167.1   20.7      2       -15 -23 26
-mu         ff_cold  allpass  +15%   1.25  6     1/8   64       166.7   44.6      1       -15 -24 25
-mu         ff_cold  allpass  +15%   1.25  6     1/16  8        167.1   8.4       2       -16 -22 25
-mu         ff_cold  allpass  +15%   1.25  6     1/16  16       166.4   19.5      1       -15 -23 25
-mu         ff_cold  allpass  +15%   1.25  6     1/16  32       167.5   36.6      1       -15 -23 26
-mu         ff_cold  allpass  +15%   1.25  6     1/16  64       166.7   79.8      1       -15 -24 25
-bits       ff_hot   allpass  +15%   1.25  5     1/8   32       129.2   7.8       2       -7 -11 20
-bits       ff_hot   allpass  +15%   1.25  6     1/8   32       130.0   20.0      2       -15 -24 21
-bits       ff_hot   allpass  +15%   1.25  7     1/8   32       131.8   39.5      2       -31 -48 21
-bits       ff_hot   allpass  +15%   1.25  8     1/8   32       131.8   89.0      1       -63 -96 21
-mu         ff_hot   allpass  +15%   1.25  6     1/1   8        113.0   1.2       13      -15 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/1   16       113.5   3.2       10      -17 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/1   32       121.7   5.4       12      -13 -23 20
-mu         ff_hot   allpass  +15%   1.25  6     1/1   64       117.8   11.7      11      -14 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/2   8        124.1   1.7       8       -15 -23 20
-mu         ff_hot   allpass  +15%   1.25  6     1/2   16       122.3   3.3       5       -16 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/2   32       127.9   7.0       6       -14 -23 20
-mu         ff_hot   allpass  +15%   1.25  6     1/2   64       121.4   18.6      6       -13 -26 20
-mu         ff_hot   allpass  +15%   1.25  6     1/4   8        128.7   2.5       3       -15 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/4   16       125.0   6.5       2       -16 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/4   32       129.7   10.6      3       -15 -24 21
-mu         ff_hot   allpass  +15%   1.25  6     1/4   64       126.1   24.9      3       -15 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/8   8        128.7   4.9       2       -16 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/8   16       129.2   9.7       2       -16 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/8   32       130.0   20.0      2       -15 -24 21
-mu         ff_hot   allpass  +15%   1.25  6     1/8   64       128.8   41.9      2       -15 -25 20
-mu         ff_hot   allpass  +15%   1.25  6     1/16  8        128.7   9.1       1       -16 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/16  16       130.0   18.5      1       -16 -24 20
-mu         ff_hot   allpass  +15%   1.25  6     1/16  32       131.3   36.4      1       -15 -24 21
-mu         ff_hot   allpass  +15%   1.25  6     1/16  64       129.4   78.9      1       -15 -25 20
-grid       tt       allpass  +10%   0.75  6     1/8   32       129.7   30.6      1       -16 -29 21
-grid       tt       allpass  -10%   0.75  6     1/8   32       139.5   20.1      2       -15 -25 21
-grid       tt       sampled  +10%   0.75  6     1/8   32       154.2   19.7      2       -17 -19 23
-grid       tt       sampled  -10%   0.75  6     1/8   32       158.3   17.3      1       -15 -19 23
-grid       tt       allpass  +10%   0.94  6     1/8   32       138.6   23.4      2       -15 -26 22
-grid       tt       allpass  -10%   0.94  6     1/8   32       143.9   20.0      2       -15 -24 21
-grid       tt       sampled  +10%   0.94  6     1/8   32       157.2   20.1      1       -17 -18 24
-grid       tt       sampled  -10%   0.94  6     1/8   32       165.2   14.1      1       -13 -18 23
-grid       tt       allpass  +10%   1.25  6     1/8   32       142.7   20.8      2       -14 -25 22
-grid       tt       allpass  -10%   1.25  6     1/8   32       148.4   16.9      2       -16 -21 21
-grid       tt       sampled  +10%   1.25  6     1/8   32       157.3   20.8      1       -16 -18 24
-grid       tt       sampled  -10%   1.25  6     1/8   32       166.8   13.8      2       -13 -17 23
-grid       tt       allpass  +10%   1.5   6     1/8   32       146.8   17.1      3       -15 -22 22
-grid       tt       allpass  -10%   1.5   6     1/8   32       149.2   16.7      2       -15 -21 21
-grid       tt       sampled  +10%   1.5   6     1/8   32       157.3   19.3      1       -17 -17 24
-grid       tt       sampled  -10%   1.5   6     1/8   32       167.5   13.8      2       -14 -17 23
-grid       tt       allpass  +10%   2     6     1/8   32       151.2   16.9      2       -14 -22 22
-grid       tt       allpass  -10%   2     6     1/8   32       150.7   16.9      2       -15 -22 21
-grid       tt       sampled  +10%   2     6     1/8   32       157.3   19.4      1       -17 -17 24
-grid       tt       sampled  -10%   2     6     1/8   32       168.4   13.8      2       -14 -17 23
-grid       tt       allpass  +15%   0.75  6     1/8   32       128.6   24.0      2       -17 -27 22
-grid       tt       allpass  -15%   0.75  6     1/8   32       140.8   17.6      2       -16 -24 21
-grid       tt       sampled  +15%   0.75  6     1/8   32       149.5   22.5      2       -18 -20 23
-grid       tt       sampled  -15%   0.75  6     1/8   32       157.9   16.9      2       -13 -21 22
-grid       tt       allpass  +15%   0.94  6     1/8   32       135.0   23.4      3       -16 -26 22
-grid       tt       allpass  -15%   0.94  6     1/8   32       143.5   17.5      2       -16 -23 21
-grid       tt       sampled  +15%   0.94  6     1/8   32       154.0   20.5      1       -18 -18 24
-grid       tt       sampled  -15%   0.94  6     1/8   32       161.1   16.7      2       -13 -20 23
-grid       tt       allpass  +15%   1.25  6     1/8   32       143.3   17.6      2       -15 -23 22
-grid       tt       allpass  -15%   1.25  6     1/8   32       145.9   16.9      2       -16 -22 21
-grid       tt       sampled  +15%   1.25  6     1/8   32       156.1   20.0      1       -18 -17 24
-grid       tt       sampled  -15%   1.25  6     1/8   32       159.8   15.6      2       -14 -19 23
-grid       tt       allpass  +15%   1.5   6     1/8   32       144.6   20.0      2       -14 -24 22
-grid       tt       allpass  -15%   1.5   6     1/8   32       147.4   16.0      2       -17 -20 21
-grid       tt       sampled  +15%   1.5   6     1/8   32       157.7   19.3      1       -17 -17 24
-grid       tt       sampled  -15%   1.5   6     1/8   32       161.7   15.6      2       -14 -19 23
-grid       tt       allpass  +15%   2     6     1/8   32       146.4   20.8      2       -13 -25 22
-grid       tt       allpass  -15%   2     6     1/8   32       148.9   16.4      2       -16 -21 21
-grid       tt       sampled  +15%   2     6     1/8   32       158.1   20.8      1       -17 -17 24
-grid       tt       sampled  -15%   2     6     1/8   32       162.0   15.6      1       -14 -19 23
-grid       tt       allpass  +20%   0.75  6     1/8   32       121.0   30.1      2       -18 -30 22
-grid       tt       allpass  -20%   0.75  6     1/8   32       139.4   17.5      2       -18 -23 20
-grid       tt       sampled  +20%   0.75  6     1/8   32       148.7   20.1      2       -18 -19 24
-grid       tt       sampled  -20%   0.75  6     1/8   32       157.0   15.8      2       -13 -21 22
-grid       tt       allpass  +20%   0.94  6     1/8   32       126.6   30.6      2       -17 -29 22
-grid       tt       allpass  -20%   0.94  6     1/8   32       142.8   17.5      2       -18 -22 20
-grid       tt       sampled  +20%   0.94  6     1/8   32       151.8   23.3      1       -18 -19 24
-grid       tt       sampled  -20%   0.94  6     1/8   32       161.1   14.4      2       -13 -20 22
-grid       tt       allpass  +20%   1.25  6     1/8   32       136.9   23.4      2       -15 -26 22
-grid       tt       allpass  -20%   1.25  6     1/8   32       146.9   17.0      2       -17 -21 20
-grid       tt       sampled  +20%   1.25  6     1/8   32       157.8   19.7      1       -17 -17 24
-grid       tt       sampled  -20%   1.25  6     1/8   32       160.8   16.7      3       -12 -20 22
-grid       tt       allpass  +20%   1.5   6     1/8   32       138.9   30.6      1       -13 -28 22
-grid       tt       allpass  -20%   1.5   6     1/8   32       145.8   15.8      2       -16 -21 21
-grid       tt       sampled  +20%   1.5   6     1/8   32       160.8   20.0      2       -17 -17 24
-grid       tt       sampled  -20%   1.5   6     1/8   32       161.6   16.7      2       -13 -20 22
-grid       tt       allpass  +20%   2     6     1/8   32       145.4   20.1      2       -14 -24 23
-grid       tt       allpass  -20%   2     6     1/8   32       147.4   16.8      2       -15 -22 21
-grid       tt       sampled  +20%   2     6     1/8   32       161.8   17.1      1       -17 -16 24
-grid       tt       sampled  -20%   2     6     1/8   32       162.4   16.3      2       -13 -20 22
-grid       tt       allpass  +25%   0.75  6     1/8   32       119.6   30.6      1       -16 -31 22
-grid       tt       allpass  -25%   0.75  6     1/8   32       137.6   17.6      2       -17 -24 20
-grid       tt       sampled  +25%   0.75  6     1/8   32       145.9   21.7      1       -18 -20 24
-grid       tt       sampled  -25%   0.75  6     1/8   32       150.9   17.6      2       -12 -24 21
-grid       tt       allpass  +25%   0.94  6     1/8   32       125.1   40.3      1       -15 -31 22
-grid       tt       allpass  -25%   0.94  6     1/8   32       140.3   17.5      3       -17 -23 20
-grid       tt       sampled  +25%   0.94  6     1/8   32       152.4   20.8      1       -17 -19 24
-grid       tt       sampled  -25%   0.94  6     1/8   32       154.4   17.0      2       -12 -23 21
-grid       tt       allpass  +25%   1.25  6     1/8   32       134.9   30.6      1       -14 -29 22
-grid       tt       allpass  -25%   1.25  6     1/8   32       143.4   17.1      2       -17 -22 20
-grid       tt       sampled  +25%   1.25  6     1/8   32       156.4   20.8      1       -17 -17 24
-grid       tt       sampled  -25%   1.25  6     1/8   32       154.5   17.0      2       -12 -23 21
-grid       tt       allpass  +25%   1.5   6     1/8   32       138.3   23.4      2       -15 -26 22
-grid       tt       allpass  -25%   1.5   6     1/8   32       145.7   17.1      2       -18 -20 20
-grid       tt       sampled  +25%   1.5   6     1/8   32       156.8   17.5      2       -17 -16 24
-grid       tt       sampled  -25%   1.5   6     1/8   32       153.7   17.0      2       -12 -23 21
-grid       tt       allpass  +25%   2     6     1/8   32       141.6   24.0      2       -14 -26 23
-grid       tt       allpass  -25%   2     6     1/8   32       145.2   16.9      2       -17 -21 20
-grid       tt       sampled  +25%   2     6     1/8   32       157.0   17.5      2       -17 -16 24
-grid       tt       sampled  -25%   2     6     1/8   32       153.8   17.0      2       -12 -23 21
-grid       tt       allpass  +30%   0.75  6     1/8   32       114.0   27.4      1       -17 -31 22
-grid       tt       allpass  -30%   0.75  6     1/8   32       136.6   17.6      2       -19 -23 19
-grid       tt       sampled  +30%   0.75  6     1/8   32       139.1   19.3      1       -18 -19 24
-grid       tt       sampled  -30%   0.75  6     1/8   32       143.8   17.5      2       -12 -26 20
-grid       tt       allpass  +30%   0.94  6     1/8   32       119.9   33.8      1       -17 -31 22
-grid       tt       allpass  -30%   0.94  6     1/8   32       137.3   17.5      2       -18 -23 19
-grid       tt       sampled  +30%   0.94  6     1/8   32       146.4   19.3      2       -18 -18 24
-grid       tt       sampled  -30%   0.94  6     1/8   32       146.9   20.0      2       -12 -26 20
-grid       tt       allpass  +30%   1.25  6     1/8   32       127.6   27.4      2       -16 -29 23
-grid       tt       allpass  -30%   1.25  6     1/8   32       140.5   17.0      2       -18 -22 19
-grid       tt       sampled  +30%   1.25  6     1/8   32       150.6   18.4      1       -17 -17 24
-grid       tt       sampled  -30%   1.25  6     1/8   32       146.3   17.6      2       -12 -26 20
-grid       tt       allpass  +30%   1.5   6     1/8   32       134.8   30.1      1       -14 -29 22
-grid       tt       allpass  -30%   1.5   6     1/8   32       139.8   17.1      2       -18 -22 19
-grid       tt       sampled  +30%   1.5   6     1/8   32       151.1   17.1      1       -17 -16 24
-grid       tt       sampled  -30%   1.5   6     1/8   32       145.7   17.3      2       -11 -26 20
-grid       tt       allpass  +30%   2     6     1/8   32       139.2   26.5      1       -12 -28 22
-grid       tt       allpass  -30%   2     6     1/8   32       141.9   16.9      2       -17 -22 19
-grid       tt       sampled  +30%   2     6     1/8   32       152.6   18.4      1       -17 -16 24
-grid       tt       sampled  -30%   2     6     1/8   32       141.2   19.7      2       -11 -28 19
-grid       ss_hot   allpass  +10%   0.75  6     1/8   32       107.8   23.5      2       -18 -28 18
-grid       ss_hot   allpass  -10%   0.75  6     1/8   32       115.1   20.3      2       -17 -26 18
-grid       ss_hot   sampled  +10%   0.75  6     1/8   32       129.2   19.7      1       -16 -22 20
-grid       ss_hot   sampled  -10%   0.75  6     1/8   32       134.5   16.7      2       -13 -22 19
-grid       ss_hot   allpass  +10%   0.94  6     1/8   32       115.1   20.8      2       -17 -26 19
-grid       ss_hot   allpass  -10%   0.94  6     1/8   32       117.7   20.7      2       -17 -25 18
-grid       ss_hot   sampled  +10%   0.94  6     1/8   32       131.5   19.7      1       -17 -20 20
-grid       ss_hot   sampled  -10%   0.94  6     1/8   32       137.3   14.8      2       -14 -20 20
-grid       ss_hot   allpass  +10%   1.25  6     1/8   32       119.1   23.4      1       -17 -26 19
-grid       ss_hot   allpass  -10%   1.25  6     1/8   32       122.2   17.5      2       -17 -24 18
-grid       ss_hot   sampled  +10%   1.25  6     1/8   32       136.0   19.7      1       -17 -18 21
-grid       ss_hot   sampled  -10%   1.25  6     1/8   32       138.2   16.2      2       -15 -19 20
-grid       ss_hot   allpass  +10%   1.5   6     1/8   32       122.9   20.1      2       -15 -25 19
-grid       ss_hot   allpass  -10%   1.5   6     1/8   32       122.1   17.1      3       -16 -24 18
-grid       ss_hot   sampled  +10%   1.5   6     1/8   32       135.8   23.8      1       -18 -18 20
-grid       ss_hot   sampled  -10%   1.5   6     1/8   32       138.0   15.6      2       -15 -19 20
-grid       ss_hot   allpass  +10%   2     6     1/8   32       124.2   20.8      3       -14 -26 19
-grid       ss_hot   allpass  -10%   2     6     1/8   32       125.8   16.9      2       -17 -22 18
-grid       ss_hot   sampled  +10%   2     6     1/8   32       139.2   16.0      2       -16 -18 20
-grid       ss_hot   sampled  -10%   2     6     1/8   32       144.2   13.8      1       -13 -18 20
-grid       ss_hot   allpass  +15%   0.75  6     1/8   32       104.5   29.9      1       -17 -31 18
-grid       ss_hot   allpass  -15%   0.75  6     1/8   32       117.1   17.6      2       -16 -26 17
-grid       ss_hot   sampled  +15%   0.75  6     1/8   32       122.8   23.3      1       -18 -23 20
-grid       ss_hot   sampled  -15%   0.75  6     1/8   32       133.5   16.9      2       -13 -23 19
-grid       ss_hot   allpass  +15%   0.94  6     1/8   32       111.6   24.0      2       -16 -28 19
-grid       ss_hot   allpass  -15%   0.94  6     1/8   32       119.4   17.6      2       -18 -24 17
-grid       ss_hot   sampled  +15%   0.94  6     1/8   32       130.9   22.7      1       -18 -20 20
-grid       ss_hot   sampled  -15%   0.94  6     1/8   32       137.5   14.3      2       -13 -21 19
-grid       ss_hot   allpass  +15%   1.25  6     1/8   32       116.7   24.0      2       -15 -27 19
-grid       ss_hot   allpass  -15%   1.25  6     1/8   32       121.4   17.5      2       -18 -23 18
-grid       ss_hot   sampled  +15%   1.25  6     1/8   32       131.8   27.0      1       -19 -19 20
-grid       ss_hot   sampled  -15%   1.25  6     1/8   32       138.7   14.2      1       -13 -20 19
-grid       ss_hot   allpass  +15%   1.5   6     1/8   32       117.3   20.8      3       -16 -25 19
-grid       ss_hot   allpass  -15%   1.5   6     1/8   32       124.1   17.1      2       -17 -23 18
-grid       ss_hot   sampled  +15%   1.5   6     1/8   32       133.0   23.3      1       -18 -18 21
-grid       ss_hot   sampled  -15%   1.5   6     1/8   32       138.8   14.3      1       -13 -20 19
-grid       ss_hot   allpass  +15%   2     6     1/8   32       122.6   20.3      2       -15 -25 19
-grid       ss_hot   allpass  -15%   2     6     1/8   32       124.2   16.9      2       -16 -23 18
-grid       ss_hot   sampled  +15%   2     6     1/8   32       135.3   20.1      1       -17 -18 21
-grid       ss_hot   sampled  -15%   2     6     1/8   32       139.4   14.3      3       -13 -20 20
-grid       ss_hot   allpass  +20%   0.75  6     1/8   32       101.1   26.6      1       -16 -31 18
-grid       ss_hot   allpass  -20%   0.75  6     1/8   32       114.3   20.3      2       -18 -26 17
-grid       ss_hot   sampled  +20%   0.75  6     1/8   32       120.5   23.3      1       -18 -23 20
-grid       ss_hot   sampled  -20%   0.75  6     1/8   32       131.3   17.0      2       -13 -24 19
-grid       ss_hot   allpass  +20%   0.94  6     1/8   32       108.4   30.1      1       -16 -31 19
-grid       ss_hot   allpass  -20%   0.94  6     1/8   32       117.5   20.0      3       -18 -25 17
-grid       ss_hot   sampled  +20%   0.94  6     1/8   32       127.5   23.8      1       -19 -21 20
-grid       ss_hot   sampled  -20%   0.94  6     1/8   32       134.6   16.4      2       -13 -22 19
-grid       ss_hot   allpass  +20%   1.25  6     1/8   32       110.5   30.6      2       -16 -30 19
-grid       ss_hot   allpass  -20%   1.25  6     1/8   32       120.8   17.6      2       -17 -24 17
-grid       ss_hot   sampled  +20%   1.25  6     1/8   32       131.3   26.2      1       -19 -19 21
-grid       ss_hot   sampled  -20%   1.25  6     1/8   32       135.4   16.3      2       -14 -21 19
-grid       ss_hot   allpass  +20%   1.5   6     1/8   32       111.9   24.1      3       -16 -28 19
-grid       ss_hot   allpass  -20%   1.5   6     1/8   32       121.6   17.6      2       -18 -23 17
-grid       ss_hot   sampled  +20%   1.5   6     1/8   32       133.0   20.0      1       -18 -18 21
-grid       ss_hot   sampled  -20%   1.5   6     1/8   32       134.3   17.1      3       -14 -22 19
-grid       ss_hot   allpass  +20%   2     6     1/8   32       114.6   27.4      2       -15 -29 19
-grid       ss_hot   allpass  -20%   2     6     1/8   32       122.6   17.5      2       -17 -23 17
-grid       ss_hot   sampled  +20%   2     6     1/8   32       132.5   23.3      1       -18 -19 21
-grid       ss_hot   sampled  -20%   2     6     1/8   32       139.9   14.0      2       -13 -20 19
-grid       ss_hot   allpass  +25%   0.75  6     1/8   32       96.1    26.6      2       -19 -31 19
-grid       ss_hot   allpass  -25%   0.75  6     1/8   32       112.7   19.7      2       -19 -25 17
-grid       ss_hot   sampled  +25%   0.75  6     1/8   32       113.3   30.6      1       -20 -25 20
-grid       ss_hot   sampled  -25%   0.75  6     1/8   32       128.4   17.0      2       -13 -25 18
-grid       ss_hot   allpass  +25%   0.94  6     1/8   32       104.2   27.4      2       -18 -31 19
-grid       ss_hot   allpass  -25%   0.94  6     1/8   32       115.4   19.7      2       -19 -24 17
-grid       ss_hot   sampled  +25%   0.94  6     1/8   32       125.1   23.4      1       -19 -21 21
-grid       ss_hot   sampled  -25%   0.94  6     1/8   32       131.6   16.9      2       -12 -24 18
-grid       ss_hot   allpass  +25%   1.25  6     1/8   32       104.8   33.8      2       -17 -31 19
-grid       ss_hot   allpass  -25%   1.25  6     1/8   32       117.6   17.6      2       -19 -23 17
-grid       ss_hot   sampled  +25%   1.25  6     1/8   32       130.2   23.3      1       -19 -19 21
-grid       ss_hot   sampled  -25%   1.25  6     1/8   32       132.2   17.0      3       -12 -24 18
-grid       ss_hot   allpass  +25%   1.5   6     1/8   32       109.3   37.1      1       -15 -31 19
-grid       ss_hot   allpass  -25%   1.5   6     1/8   32       121.2   17.4      2       -18 -23 17
-grid       ss_hot   sampled  +25%   1.5   6     1/8   32       131.5   22.7      1       -19 -19 21
-grid       ss_hot   sampled  -25%   1.5   6     1/8   32       131.6   17.0      2       -12 -24 18
-grid       ss_hot   allpass  +25%   2     6     1/8   32       115.9   23.5      2       -16 -27 19
-grid       ss_hot   allpass  -25%   2     6     1/8   32       120.1   17.5      2       -17 -24 17
-grid       ss_hot   sampled  +25%   2     6     1/8   32       130.9   20.8      1       -18 -19 21
-grid       ss_hot   sampled  -25%   2     6     1/8   32       132.9   17.0      2       -13 -24 18
-grid       ss_hot   allpass  +30%   0.75  6     1/8   32       89.1    27.0      1       -19 -31 19
-grid       ss_hot   allpass  -30%   0.75  6     1/8   32       112.1   19.5      2       -19 -26 16
-grid       ss_hot   sampled  +30%   0.75  6     1/8   32       113.5   29.4      1       -21 -24 20
-grid       ss_hot   sampled  -30%   0.75  6     1/8   32       121.9   20.0      2       -12 -28 17
-grid       ss_hot   allpass  +30%   0.94  6     1/8   32       99.5    27.3      1       -16 -31 19
-grid       ss_hot   allpass  -30%   0.94  6     1/8   32       114.0   17.9      2       -18 -25 16
-grid       ss_hot   sampled  +30%   0.94  6     1/8   32       122.3   27.3      1       -20 -22 21
-grid       ss_hot   sampled  -30%   0.94  6     1/8   32       124.8   17.3      2       -12 -27 17
-grid       ss_hot   allpass  +30%   1.25  6     1/8   32       107.8   30.6      1       -15 -31 19
-grid       ss_hot   allpass  -30%   1.25  6     1/8   32       117.0   17.4      2       -18 -24 16
-grid       ss_hot   sampled  +30%   1.25  6     1/8   32       127.8   20.8      2       -19 -20 21
-grid       ss_hot   sampled  -30%   1.25  6     1/8   32       125.1   17.3      2       -12 -27 17
-grid       ss_hot   allpass  +30%   1.5   6     1/8   32       106.4   37.1      1       -16 -31 19
-grid       ss_hot   allpass  -30%   1.5   6     1/8   32       117.4   18.0      2       -20 -23 16
-grid       ss_hot   sampled  +30%   1.5   6     1/8   32       129.3   19.7      2       -18 -19 21
-grid       ss_hot   sampled  -30%   1.5   6     1/8   32       124.8   17.5      2       -12 -27 17
-grid       ss_hot   allpass  +30%   2     6     1/8   32       110.4   30.6      2       -15 -30 20
-grid       ss_hot   allpass  -30%   2     6     1/8   32       117.0   17.9      2       -19 -24 16
-grid       ss_hot   sampled  +30%   2     6     1/8   32       129.3   24.0      2       -19 -20 21
-grid       ss_hot   sampled  -30%   2     6     1/8   32       125.5   17.3      2       -12 -27 17
-grid       ss_cold  allpass  +10%   0.75  6     1/8   32       112.7   24.0      2       -17 -27 19
-grid       ss_cold  allpass  -10%   0.75  6     1/8   32       116.9   20.1      2       -17 -25 18
-grid       ss_cold  sampled  +10%   0.75  6     1/8   32       130.7   22.7      1       -18 -19 20
-grid       ss_cold  sampled  -10%   0.75  6     1/8   32       136.4   15.6      2       -14 -20 20
-grid       ss_cold  allpass  +10%   0.94  6     1/8   32       119.1   20.8      2       -16 -25 19
-grid       ss_cold  allpass  -10%   0.94  6     1/8   32       124.0   17.1      2       -16 -23 18
-grid       ss_cold  sampled  +10%   0.94  6     1/8   32       134.5   17.1      1       -17 -18 21
-grid       ss_cold  sampled  -10%   0.94  6     1/8   32       139.8   13.8      1       -14 -18 20
-grid       ss_cold  allpass  +10%   1.25  6     1/8   32       123.6   17.4      3       -16 -23 19
-grid       ss_cold  allpass  -10%   1.25  6     1/8   32       127.4   17.0      2       -16 -22 18
-grid       ss_cold  sampled  +10%   1.25  6     1/8   32       134.3   20.1      1       -17 -18 21
-grid       ss_cold  sampled  -10%   1.25  6     1/8   32       144.7   14.1      2       -13 -18 20
-grid       ss_cold  allpass  +10%   1.5   6     1/8   32       127.1   20.3      2       -14 -24 19
-grid       ss_cold  allpass  -10%   1.5   6     1/8   32       128.2   16.4      2       -15 -22 18
-grid       ss_cold  sampled  +10%   1.5   6     1/8   32       134.8   20.0      1       -17 -18 21
-grid       ss_cold  sampled  -10%   1.5   6     1/8   32       145.1   13.8      1       -13 -17 20
-grid       ss_cold  allpass  +10%   2     6     1/8   32       129.4   17.6      2       -13 -24 19
-grid       ss_cold  allpass  -10%   2     6     1/8   32       130.0   16.7      2       -16 -21 18
-grid       ss_cold  sampled  +10%   2     6     1/8   32       136.6   19.4      1       -17 -17 21
-grid       ss_cold  sampled  -10%   2     6     1/8   32       145.3   13.8      1       -13 -17 20
-grid       ss_cold  allpass  +15%   0.75  6     1/8   32       108.7   27.2      2       -17 -29 19
-grid       ss_cold  allpass  -15%   0.75  6     1/8   32       118.2   20.8      2       -16 -26 18
-grid       ss_cold  sampled  +15%   0.75  6     1/8   32       127.9   20.5      1       -18 -20 21
-grid       ss_cold  sampled  -15%   0.75  6     1/8   32       137.0   14.3      1       -12 -21 19
-grid       ss_cold  allpass  +15%   0.94  6     1/8   32       111.9   24.1      2       -16 -28 19
-grid       ss_cold  allpass  -15%   0.94  6     1/8   32       122.9   17.1      2       -15 -24 18
-grid       ss_cold  sampled  +15%   0.94  6     1/8   32       131.6   22.9      1       -18 -19 21
-grid       ss_cold  sampled  -15%   0.94  6     1/8   32       138.0   14.3      2       -13 -20 20
-grid       ss_cold  allpass  +15%   1.25  6     1/8   32       120.9   23.3      2       -15 -26 19
-grid       ss_cold  allpass  -15%   1.25  6     1/8   32       127.0   16.9      2       -15 -23 18
-grid       ss_cold  sampled  +15%   1.25  6     1/8   32       133.9   23.3      1       -18 -18 21
-grid       ss_cold  sampled  -15%   1.25  6     1/8   32       140.8   14.8      1       -14 -19 20
-grid       ss_cold  allpass  +15%   1.5   6     1/8   32       122.9   20.7      2       -13 -26 19
-grid       ss_cold  allpass  -15%   1.5   6     1/8   32       127.6   16.9      2       -17 -21 18
-grid       ss_cold  sampled  +15%   1.5   6     1/8   32       134.4   23.2      1       -17 -18 21
-grid       ss_cold  sampled  -15%   1.5   6     1/8   32       140.8   14.8      2       -14 -19 20
-grid       ss_cold  allpass  +15%   2     6     1/8   32       128.7   17.5      2       -14 -23 20
-grid       ss_cold  allpass  -15%   2     6     1/8   32       128.9   16.4      2       -15 -22 18
-grid       ss_cold  sampled  +15%   2     6     1/8   32       134.4   24.0      1       -17 -18 21
-grid       ss_cold  sampled  -15%   2     6     1/8   32       140.0   16.3      2       -13 -20 20
-grid       ss_cold  allpass  +20%   0.75  6     1/8   32       106.8   30.1      1       -15 -31 18
-grid       ss_cold  allpass  -20%   0.75  6     1/8   32       119.3   17.1      2       -17 -24 17
-grid       ss_cold  sampled  +20%   0.75  6     1/8   32       126.7   23.8      1       -19 -20 21
-grid       ss_cold  sampled  -20%   0.75  6     1/8   32       134.5   16.9      2       -13 -22 19
-grid       ss_cold  allpass  +20%   0.94  6     1/8   32       108.9   40.3      1       -15 -31 19
-grid       ss_cold  allpass  -20%   0.94  6     1/8   32       123.2   17.1      2       -17 -23 18
-grid       ss_cold  sampled  +20%   0.94  6     1/8   32       131.5   24.0      1       -18 -19 21
-grid       ss_cold  sampled  -20%   0.94  6     1/8   32       137.8   16.3      2       -13 -21 19
-grid       ss_cold  allpass  +20%   1.25  6     1/8   32       117.7   26.6      2       -14 -28 20
-grid       ss_cold  allpass  -20%   1.25  6     1/8   32       126.1   16.4      1       -16 -22 18
-grid       ss_cold  sampled  +20%   1.25  6     1/8   32       132.7   26.5      1       -18 -19 21
-grid       ss_cold  sampled  -20%   1.25  6     1/8   32       139.5   14.3      2       -12 -20 19
-grid       ss_cold  allpass  +20%   1.5   6     1/8   32       122.8   20.3      2       -15 -25 20
-grid       ss_cold  allpass  -20%   1.5   6     1/8   32       126.0   17.1      2       -16 -23 18
-grid       ss_cold  sampled  +20%   1.5   6     1/8   32       134.5   23.2      1       -17 -18 21
-grid       ss_cold  sampled  -20%   1.5   6     1/8   32       139.5   16.3      2       -12 -20 19
-grid       ss_cold  allpass  +20%   2     6     1/8   32       125.7   20.1      2       -13 -25 20
-grid       ss_cold  allpass  -20%   2     6     1/8   32       125.8   17.5      2       -17 -22 18
-grid       ss_cold  sampled  +20%   2     6     1/8   32       133.9   23.3      2       -18 -18 21
-grid       ss_cold  sampled  -20%   2     6     1/8   32       140.0   14.3      1       -12 -20 19
-grid       ss_cold  allpass  +25%   0.75  6     1/8   32       102.5   27.4      1       -17 -31 19
-grid       ss_cold  allpass  -25%   0.75  6     1/8   32       118.6   17.6      2       -16 -25 17
-grid       ss_cold  sampled  +25%   0.75  6     1/8   32       123.2   24.0      1       -19 -21 21
-grid       ss_cold  sampled  -25%   0.75  6     1/8   32       131.6   17.0      2       -12 -24 18
-grid       ss_cold  allpass  +25%   0.94  6     1/8   32       106.1   37.1      1       -16 -31 19
-grid       ss_cold  allpass  -25%   0.94  6     1/8   32       120.6   17.5      2       -18 -22 17
-grid       ss_cold  sampled  +25%   0.94  6     1/8   32       129.3   20.8      1       -18 -19 21
-grid       ss_cold  sampled  -25%   0.94  6     1/8   32       131.8   17.5      2       -12 -24 18
-grid       ss_cold  allpass  +25%   1.25  6     1/8   32       114.1   24.1      2       -15 -28 19
-grid       ss_cold  allpass  -25%   1.25  6     1/8   32       123.4   17.5      2       -18 -22 17
-grid       ss_cold  sampled  +25%   1.25  6     1/8   32       132.9   24.0      2       -18 -19 21
-grid       ss_cold  sampled  -25%   1.25  6     1/8   32       133.0   16.9      1       -12 -23 19
-grid       ss_cold  allpass  +25%   1.5   6     1/8   32       117.7   26.6      1       -14 -28 20
-grid       ss_cold  allpass  -25%   1.5   6     1/8   32       124.7   16.9      2       -17 -22 17
-grid       ss_cold  sampled  +25%   1.5   6     1/8   32       135.2   23.2      1       -17 -18 21
-grid       ss_cold  sampled  -25%   1.5   6     1/8   32       133.4   17.0      2       -12 -23 19
-grid       ss_cold  allpass  +25%   2     6     1/8   32       123.0   20.8      2       -14 -25 20
-grid       ss_cold  allpass  -25%   2     6     1/8   32       124.8   17.0      2       -16 -23 17
-grid       ss_cold  sampled  +25%   2     6     1/8   32       138.2   20.0      2       -17 -17 21
-grid       ss_cold  sampled  -25%   2     6     1/8   32       133.4   17.0      2       -12 -23 18
-grid       ss_cold  allpass  +30%   0.75  6     1/8   32       96.0    26.8      1       -16 -31 19
-grid       ss_cold  allpass  -30%   0.75  6     1/8   32       118.0   17.9      1       -18 -24 17
-grid       ss_cold  sampled  +30%   0.75  6     1/8   32       118.5   29.4      2       -20 -22 21
-grid       ss_cold  sampled  -30%   0.75  6     1/8   32       124.7   20.0      2       -12 -27 17
-grid       ss_cold  allpass  +30%   0.94  6     1/8   32       105.1   27.4      1       -15 -31 19
-grid       ss_cold  allpass  -30%   0.94  6     1/8   32       120.4   17.4      2       -18 -23 17
-grid       ss_cold  sampled  +30%   0.94  6     1/8   32       125.1   17.5      1       -17 -18 21
-grid       ss_cold  sampled  -30%   0.94  6     1/8   32       123.7   20.7      2       -12 -28 17
-grid       ss_cold  allpass  +30%   1.25  6     1/8   32       110.6   33.8      1       -14 -31 19
-grid       ss_cold  allpass  -30%   1.25  6     1/8   32       122.9   17.1      2       -18 -22 17
-grid       ss_cold  sampled  +30%   1.25  6     1/8   32       129.9   18.4      1       -17 -17 21
-grid       ss_cold  sampled  -30%   1.25  6     1/8   32       125.6   19.5      2       -12 -27 17
-grid       ss_cold  allpass  +30%   1.5   6     1/8   32       113.9   26.6      2       -16 -28 20
-grid       ss_cold  allpass  -30%   1.5   6     1/8   32       120.7   17.6      2       -19 -22 17
-grid       ss_cold  sampled  +30%   1.5   6     1/8   32       130.7   17.5      1       -17 -16 21
-grid       ss_cold  sampled  -30%   1.5   6     1/8   32       126.8   17.9      2       -12 -27 17
-grid       ss_cold  allpass  +30%   2     6     1/8   32       117.0   26.8      2       -15 -28 20
-grid       ss_cold  allpass  -30%   2     6     1/8   32       120.6   17.1      3       -18 -22 17
-grid       ss_cold  sampled  +30%   2     6     1/8   32       132.3   16.7      1       -17 -16 21
-grid       ss_cold  sampled  -30%   2     6     1/8   32       126.4   17.1      2       -11 -27 17
-grid       ff_cold  allpass  +10%   0.75  6     1/8   32       152.7   24.1      2       -16 -27 25
-grid       ff_cold  allpass  -10%   0.75  6     1/8   32       162.0   17.5      3       -17 -22 24
-grid       ff_cold  sampled  +10%   0.75  6     1/8   32       173.2   22.7      1       -18 -18 27
-grid       ff_cold  sampled  -10%   0.75  6     1/8   32       183.3   16.9      1       -14 -19 26
-grid       ff_cold  allpass  +10%   0.94  6     1/8   32       159.3   24.1      2       -14 -26 25
-grid       ff_cold  allpass  -10%   0.94  6     1/8   32       169.7   17.5      2       -16 -21 25
-grid       ff_cold  sampled  +10%   0.94  6     1/8   32       182.6   22.7      1       -17 -17 27
-grid       ff_cold  sampled  -10%   0.94  6     1/8   32       187.2   14.3      2       -14 -17 27
-grid       ff_cold  allpass  +10%   1.25  6     1/8   32       170.4   17.6      2       -13 -23 25
-grid       ff_cold  allpass  -10%   1.25  6     1/8   32       171.9   16.9      2       -16 -20 25
-grid       ff_cold  sampled  +10%   1.25  6     1/8   32       185.9   17.1      2       -16 -16 27
-grid       ff_cold  sampled  -10%   1.25  6     1/8   32       189.1   13.9      1       -14 -16 27
-grid       ff_cold  allpass  +10%   1.5   6     1/8   32       171.9   20.1      2       -15 -22 26
-grid       ff_cold  allpass  -10%   1.5   6     1/8   32       172.6   16.9      2       -15 -21 25
-grid       ff_cold  sampled  +10%   1.5   6     1/8   32       186.5   17.5      2       -16 -16 27
-grid       ff_cold  sampled  -10%   1.5   6     1/8   32       189.6   16.1      1       -15 -16 27
-grid       ff_cold  allpass  +10%   2     6     1/8   32       175.2   17.5      2       -13 -22 26
-grid       ff_cold  allpass  -10%   2     6     1/8   32       174.8   16.9      2       -14 -21 25
-grid       ff_cold  sampled  +10%   2     6     1/8   32       187.0   16.4      1       -16 -15 28
-grid       ff_cold  sampled  -10%   2     6     1/8   32       189.2   14.1      1       -14 -16 27
-grid       ff_cold  allpass  +15%   0.75  6     1/8   32       143.7   27.4      2       -17 -28 25
-grid       ff_cold  allpass  -15%   0.75  6     1/8   32       163.7   20.0      2       -16 -23 24
-grid       ff_cold  sampled  +15%   0.75  6     1/8   32       176.5   19.4      1       -17 -17 27
-grid       ff_cold  sampled  -15%   0.75  6     1/8   32       178.4   20.0      2       -13 -21 26
-grid       ff_cold  allpass  +15%   0.94  6     1/8   32       160.9   20.7      2       -15 -24 25
-grid       ff_cold  allpass  -15%   0.94  6     1/8   32       168.6   17.5      2       -15 -22 24
-grid       ff_cold  sampled  +15%   0.94  6     1/8   32       182.3   19.7      1       -17 -17 27
-grid       ff_cold  sampled  -15%   0.94  6     1/8   32       186.2   14.3      2       -13 -18 26
-grid       ff_cold  allpass  +15%   1.25  6     1/8   32       167.1   20.7      2       -15 -23 26
-grid       ff_cold  allpass  -15%   1.25  6     1/8   32       173.2   17.0      2       -15 -21 24
-grid       ff_cold  sampled  +15%   1.25  6     1/8   32       185.4   17.5      2       -16 -16 27
-grid       ff_cold  sampled  -15%   1.25  6     1/8   32       187.3   14.3      2       -13 -18 26
-grid       ff_cold  allpass  +15%   1.5   6     1/8   32       168.4   20.7      2       -14 -24 26
-grid       ff_cold  allpass  -15%   1.5   6     1/8   32       175.2   16.7      2       -16 -19 24
-grid       ff_cold  sampled  +15%   1.5   6     1/8   32       185.9   16.0      2       -16 -15 28
-grid       ff_cold  sampled  -15%   1.5   6     1/8   32       187.7   16.9      2       -13 -18 26
-grid       ff_cold  allpass  +15%   2     6     1/8   32       170.7   20.7      2       -13 -24 26
-grid       ff_cold  allpass  -15%   2     6     1/8   32       175.2   16.8      2       -15 -20 24
-grid       ff_cold  sampled  +15%   2     6     1/8   32       186.7   22.9      2       -16 -16 28
-grid       ff_cold  sampled  -15%   2     6     1/8   32       185.7   16.9      2       -14 -18 26
-grid       ff_cold  allpass  +20%   0.75  6     1/8   32       143.0   37.1      1       -16 -30 25
-grid       ff_cold  allpass  -20%   0.75  6     1/8   32       163.8   17.0      2       -17 -22 24
-grid       ff_cold  sampled  +20%   0.75  6     1/8   32       174.1   17.3      1       -17 -17 27
-grid       ff_cold  sampled  -20%   0.75  6     1/8   32       179.8   17.1      2       -13 -21 25
-grid       ff_cold  allpass  +20%   0.94  6     1/8   32       154.7   26.8      2       -15 -27 26
-grid       ff_cold  allpass  -20%   0.94  6     1/8   32       168.1   17.0      2       -17 -21 24
-grid       ff_cold  sampled  +20%   0.94  6     1/8   32       180.9   20.1      1       -17 -17 27
-grid       ff_cold  sampled  -20%   0.94  6     1/8   32       183.6   17.1      2       -13 -20 26
-grid       ff_cold  allpass  +20%   1.25  6     1/8   32       159.8   24.1      2       -15 -26 26
-grid       ff_cold  allpass  -20%   1.25  6     1/8   32       171.5   16.9      2       -17 -20 24
-grid       ff_cold  sampled  +20%   1.25  6     1/8   32       184.5   22.9      2       -16 -16 28
-grid       ff_cold  sampled  -20%   1.25  6     1/8   32       183.5   17.1      3       -13 -20 26
-grid       ff_cold  allpass  +20%   1.5   6     1/8   32       161.8   24.0      1       -14 -26 26
-grid       ff_cold  allpass  -20%   1.5   6     1/8   32       173.3   16.4      2       -16 -20 24
-grid       ff_cold  sampled  +20%   1.5   6     1/8   32       184.1   16.0      2       -16 -15 28
-grid       ff_cold  sampled  -20%   1.5   6     1/8   32       183.4   17.0      2       -13 -20 26
-grid       ff_cold  allpass  +20%   2     6     1/8   32       167.8   23.2      2       -14 -24 26
-grid       ff_cold  allpass  -20%   2     6     1/8   32       173.7   16.7      2       -17 -19 24
-grid       ff_cold  sampled  +20%   2     6     1/8   32       183.4   14.3      1       -15 -14 28
-grid       ff_cold  sampled  -20%   2     6     1/8   32       182.8   16.9      2       -13 -20 25
-grid       ff_cold  allpass  +25%   0.75  6     1/8   32       141.6   30.1      1       -15 -30 25
-grid       ff_cold  allpass  -25%   0.75  6     1/8   32       160.9   17.5      2       -16 -23 23
-grid       ff_cold  sampled  +25%   0.75  6     1/8   32       167.5   20.1      1       -18 -18 27
-grid       ff_cold  sampled  -25%   0.75  6     1/8   32       172.9   17.0      3       -12 -23 24
-grid       ff_cold  allpass  +25%   0.94  6     1/8   32       149.9   30.6      1       -14 -29 25
-grid       ff_cold  allpass  -25%   0.94  6     1/8   32       166.9   17.0      2       -16 -22 23
-grid       ff_cold  sampled  +25%   0.94  6     1/8   32       174.6   17.1      2       -17 -16 28
-grid       ff_cold  sampled  -25%   0.94  6     1/8   32       176.9   17.1      2       -12 -22 25
-grid       ff_cold  allpass  +25%   1.25  6     1/8   32       160.1   26.8      2       -13 -27 26
-grid       ff_cold  allpass  -25%   1.25  6     1/8   32       170.1   16.9      2       -16 -21 24
-grid       ff_cold  sampled  +25%   1.25  6     1/8   32       177.4   16.0      1       -16 -15 28
-grid       ff_cold  sampled  -25%   1.25  6     1/8   32       175.2   17.5      2       -12 -23 24
-grid       ff_cold  allpass  +25%   1.5   6     1/8   32       159.0   24.1      2       -15 -26 26
-grid       ff_cold  allpass  -25%   1.5   6     1/8   32       169.9   16.9      2       -17 -20 24
-grid       ff_cold  sampled  +25%   1.5   6     1/8   32       177.2   13.8      1       -15 -14 28
-grid       ff_cold  sampled  -25%   1.5   6     1/8   32       175.2   17.0      2       -12 -23 24
-grid       ff_cold  allpass  +25%   2     6     1/8   32       162.4   27.3      2       -13 -26 26
-grid       ff_cold  allpass  -25%   2     6     1/8   32       170.3   16.3      1       -16 -20 23
-grid       ff_cold  sampled  +25%   2     6     1/8   32       178.2   14.3      2       -16 -14 28
-grid       ff_cold  sampled  -25%   2     6     1/8   32       172.9   17.5      2       -12 -24 24
-grid       ff_cold  allpass  +30%   0.75  6     1/8   32       134.2   30.6      1       -17 -31 25
-grid       ff_cold  allpass  -30%   0.75  6     1/8   32       159.9   17.5      2       -18 -22 23
-grid       ff_cold  sampled  +30%   0.75  6     1/8   32       160.9   20.1      1       -18 -18 27
-grid       ff_cold  sampled  -30%   0.75  6     1/8   32       162.0   20.0      3       -12 -26 23
-grid       ff_cold  allpass  +30%   0.94  6     1/8   32       142.9   30.6      2       -17 -29 26
-grid       ff_cold  allpass  -30%   0.94  6     1/8   32       162.3   17.3      2       -18 -21 23
-grid       ff_cold  sampled  +30%   0.94  6     1/8   32       167.9   17.1      2       -17 -16 28
-grid       ff_cold  sampled  -30%   0.94  6     1/8   32       169.2   17.5      2       -11 -25 23
-grid       ff_cold  allpass  +30%   1.25  6     1/8   32       149.6   30.6      2       -16 -28 26
-grid       ff_cold  allpass  -30%   1.25  6     1/8   32       165.6   16.9      2       -17 -20 23
-grid       ff_cold  sampled  +30%   1.25  6     1/8   32       171.1   16.0      1       -16 -15 28
-grid       ff_cold  sampled  -30%   1.25  6     1/8   32       164.3   20.1      3       -11 -27 23
-grid       ff_cold  allpass  +30%   1.5   6     1/8   32       157.1   30.6      1       -14 -28 26
-grid       ff_cold  allpass  -30%   1.5   6     1/8   32       165.0   17.1      2       -17 -21 23
-grid       ff_cold  sampled  +30%   1.5   6     1/8   32       172.7   16.0      1       -16 -15 28
-grid       ff_cold  sampled  -30%   1.5   6     1/8   32       161.0   20.0      2       -11 -28 22
-grid       ff_cold  allpass  +30%   2     6     1/8   32       157.9   26.6      2       -14 -26 26
-grid       ff_cold  allpass  -30%   2     6     1/8   32       167.0   17.0      2       -18 -20 23
-grid       ff_cold  sampled  +30%   2     6     1/8   32       172.4   14.3      1       -16 -14 28
-grid       ff_cold  sampled  -30%   2     6     1/8   32       157.0   21.2      2       -11 -30 22
-grid       ff_hot   allpass  +10%   0.75  6     1/8   32       119.4   24.1      2       -16 -28 20
-grid       ff_hot   allpass  -10%   0.75  6     1/8   32       125.2   20.3      3       -17 -24 19
-grid       ff_hot   sampled  +10%   0.75  6     1/8   32       138.7   17.3      2       -17 -19 22
-grid       ff_hot   sampled  -10%   0.75  6     1/8   32       143.0   14.1      3       -14 -19 21
-grid       ff_hot   allpass  +10%   0.94  6     1/8   32       124.2   24.1      2       -15 -27 20
-grid       ff_hot   allpass  -10%   0.94  6     1/8   32       132.1   17.1      2       -17 -22 19
-grid       ff_hot   sampled  +10%   0.94  6     1/8   32       140.3   22.7      1       -18 -18 22
-grid       ff_hot   sampled  -10%   0.94  6     1/8   32       148.7   13.9      2       -14 -18 21
-grid       ff_hot   allpass  +10%   1.25  6     1/8   32       131.4   17.6      2       -14 -24 21
-grid       ff_hot   allpass  -10%   1.25  6     1/8   32       135.1   16.9      2       -16 -21 20
-grid       ff_hot   sampled  +10%   1.25  6     1/8   32       143.2   20.0      1       -17 -17 22
-grid       ff_hot   sampled  -10%   1.25  6     1/8   32       151.8   13.8      2       -13 -17 21
-grid       ff_hot   allpass  +10%   1.5   6     1/8   32       135.4   17.1      2       -15 -22 21
-grid       ff_hot   allpass  -10%   1.5   6     1/8   32       138.3   16.7      2       -15 -21 19
-grid       ff_hot   sampled  +10%   1.5   6     1/8   32       143.1   17.3      1       -17 -17 22
-grid       ff_hot   sampled  -10%   1.5   6     1/8   32       153.2   14.1      2       -13 -17 22
-grid       ff_hot   allpass  +10%   2     6     1/8   32       136.6   17.6      2       -14 -23 21
-grid       ff_hot   allpass  -10%   2     6     1/8   32       137.5   16.8      2       -14 -22 20
-grid       ff_hot   sampled  +10%   2     6     1/8   32       143.1   20.0      1       -17 -17 22
-grid       ff_hot   sampled  -10%   2     6     1/8   32       153.2   14.2      2       -13 -17 22
-grid       ff_hot   allpass  +15%   0.75  6     1/8   32       115.7   23.4      3       -17 -27 20
-grid       ff_hot   allpass  -15%   0.75  6     1/8   32       126.4   17.5      2       -16 -24 19
-grid       ff_hot   sampled  +15%   0.75  6     1/8   32       135.0   23.8      1       -19 -19 22
-grid       ff_hot   sampled  -15%   0.75  6     1/8   32       143.4   16.7      2       -12 -21 20
-grid       ff_hot   allpass  +15%   0.94  6     1/8   32       124.2   20.3      2       -16 -25 20
-grid       ff_hot   allpass  -15%   0.94  6     1/8   32       129.2   17.1      3       -16 -23 19
-grid       ff_hot   sampled  +15%   0.94  6     1/8   32       138.5   20.8      1       -18 -18 22
-grid       ff_hot   sampled  -15%   0.94  6     1/8   32       145.0   14.7      1       -14 -20 21
-grid       ff_hot   allpass  +15%   1.25  6     1/8   32       130.0   20.0      2       -15 -24 21
-grid       ff_hot   allpass  -15%   1.25  6     1/8   32       134.6   16.9      2       -16 -22 19
-grid       ff_hot   sampled  +15%   1.25  6     1/8   32       140.2   24.0      1       -18 -18 22
-grid       ff_hot   sampled  -15%   1.25  6     1/8   32       148.4   13.9      1       -14 -18 21
-grid       ff_hot   allpass  +15%   1.5   6     1/8   32       133.2   20.0      2       -14 -24 20
-grid       ff_hot   allpass  -15%   1.5   6     1/8   32       136.0   17.1      2       -16 -21 19
-grid       ff_hot   sampled  +15%   1.5   6     1/8   32       142.7   20.5      1       -18 -17 22
-grid       ff_hot   sampled  -15%   1.5   6     1/8   32       148.4   14.0      1       -14 -18 21
-grid       ff_hot   allpass  +15%   2     6     1/8   32       135.7   20.1      2       -13 -24 20
-grid       ff_hot   allpass  -15%   2     6     1/8   32       136.9   16.7      2       -16 -21 19
-grid       ff_hot   sampled  +15%   2     6     1/8   32       142.6   23.8      2       -18 -17 22
-grid       ff_hot   sampled  -15%   2     6     1/8   32       147.1   14.3      2       -14 -19 21
-grid       ff_hot   allpass  +20%   0.75  6     1/8   32       109.0   33.8      1       -17 -31 20
-grid       ff_hot   allpass  -20%   0.75  6     1/8   32       127.1   17.6      2       -18 -23 18
-grid       ff_hot   sampled  +20%   0.75  6     1/8   32       134.5   26.5      1       -19 -20 22
-grid       ff_hot   sampled  -20%   0.75  6     1/8   32       143.9   15.8      2       -13 -21 20
-grid       ff_hot   allpass  +20%   0.94  6     1/8   32       116.2   37.1      1       -15 -30 20
-grid       ff_hot   allpass  -20%   0.94  6     1/8   32       130.3   17.1      2       -17 -22 19
-grid       ff_hot   sampled  +20%   0.94  6     1/8   32       136.6   24.0      1       -18 -19 22
-grid       ff_hot   sampled  -20%   0.94  6     1/8   32       143.9   16.9      2       -13 -21 20
-grid       ff_hot   allpass  +20%   1.25  6     1/8   32       127.1   22.8      2       -14 -26 20
-grid       ff_hot   allpass  -20%   1.25  6     1/8   32       132.4   16.9      2       -17 -21 19
-grid       ff_hot   sampled  +20%   1.25  6     1/8   32       140.3   23.3      2       -18 -18 22
-grid       ff_hot   sampled  -20%   1.25  6     1/8   32       147.1   14.7      2       -13 -20 21
-grid       ff_hot   allpass  +20%   1.5   6     1/8   32       128.6   24.0      2       -13 -27 21
-grid       ff_hot   allpass  -20%   1.5   6     1/8   32       132.8   17.1      3       -16 -22 19
-grid       ff_hot   sampled  +20%   1.5   6     1/8   32       141.3   20.5      1       -18 -17 22
-grid       ff_hot   sampled  -20%   1.5   6     1/8   32       147.1   14.7      2       -12 -20 21
-grid       ff_hot   allpass  +20%   2     6     1/8   32       133.5   20.7      2       -14 -24 21
-grid       ff_hot   allpass  -20%   2     6     1/8   32       135.1   16.9      2       -15 -22 19
-grid       ff_hot   sampled  +20%   2     6     1/8   32       143.7   20.0      1       -17 -17 22
-grid       ff_hot   sampled  -20%   2     6     1/8   32       147.1   14.7      1       -12 -20 20
-grid       ff_hot   allpass  +25%   0.75  6     1/8   32       108.3   27.4      2       -15 -31 20
-grid       ff_hot   allpass  -25%   0.75  6     1/8   32       126.3   17.6      2       -17 -24 18
-grid       ff_hot   sampled  +25%   0.75  6     1/8   32       129.7   24.0      2       -19 -21 22
-grid       ff_hot   sampled  -25%   0.75  6     1/8   32       138.0   17.0      2       -12 -24 19
-grid       ff_hot   allpass  +25%   0.94  6     1/8   32       115.7   33.8      1       -15 -31 20
-grid       ff_hot   allpass  -25%   0.94  6     1/8   32       129.5   17.1      2       -17 -23 18
-grid       ff_hot   sampled  +25%   0.94  6     1/8   32       137.3   18.4      1       -17 -17 22
-grid       ff_hot   sampled  -25%   0.94  6     1/8   32       137.7   19.5      2       -12 -24 19
-grid       ff_hot   allpass  +25%   1.25  6     1/8   32       123.5   24.1      2       -14 -28 21
-grid       ff_hot   allpass  -25%   1.25  6     1/8   32       132.3   17.0      2       -16 -22 18
-grid       ff_hot   sampled  +25%   1.25  6     1/8   32       142.7   18.4      1       -17 -17 22
-grid       ff_hot   sampled  -25%   1.25  6     1/8   32       140.9   17.1      2       -12 -23 20
-grid       ff_hot   allpass  +25%   1.5   6     1/8   32       124.5   24.1      2       -15 -27 21
-grid       ff_hot   allpass  -25%   1.5   6     1/8   32       132.2   16.8      2       -17 -21 18
-grid       ff_hot   sampled  +25%   1.5   6     1/8   32       143.6   16.8      1       -17 -16 22
-grid       ff_hot   sampled  -25%   1.5   6     1/8   32       140.5   17.0      2       -12 -23 20
-grid       ff_hot   allpass  +25%   2     6     1/8   32       127.5   24.1      2       -14 -27 21
-grid       ff_hot   allpass  -25%   2     6     1/8   32       132.6   17.0      2       -17 -22 18
-grid       ff_hot   sampled  +25%   2     6     1/8   32       144.8   16.9      2       -17 -16 22
-grid       ff_hot   sampled  -25%   2     6     1/8   32       140.2   16.7      3       -12 -23 19
-grid       ff_hot   allpass  +30%   0.75  6     1/8   32       103.2   27.3      2       -17 -31 20
-grid       ff_hot   allpass  -30%   0.75  6     1/8   32       124.7   17.4      2       -18 -23 18
-grid       ff_hot   sampled  +30%   0.75  6     1/8   32       127.4   20.8      1       -18 -20 22
-grid       ff_hot   sampled  -30%   0.75  6     1/8   32       131.3   20.0      3       -12 -27 18
-grid       ff_hot   allpass  +30%   0.94  6     1/8   32       110.8   30.6      1       -17 -31 20
-grid       ff_hot   allpass  -30%   0.94  6     1/8   32       125.2   19.7      3       -19 -23 18
-grid       ff_hot   sampled  +30%   0.94  6     1/8   32       131.1   20.8      1       -18 -17 22
-grid       ff_hot   sampled  -30%   0.94  6     1/8   32       131.4   20.0      2       -12 -27 18
-grid       ff_hot   allpass  +30%   1.25  6     1/8   32       115.7   27.4      2       -17 -29 21
-grid       ff_hot   allpass  -30%   1.25  6     1/8   32       130.2   17.0      2       -18 -21 18
-grid       ff_hot   sampled  +30%   1.25  6     1/8   32       137.4   19.3      2       -18 -17 22
-grid       ff_hot   sampled  -30%   1.25  6     1/8   32       131.8   17.6      2       -12 -26 18
-grid       ff_hot   allpass  +30%   1.5   6     1/8   32       121.5   30.1      2       -14 -29 21
-grid       ff_hot   allpass  -30%   1.5   6     1/8   32       130.2   17.0      2       -17 -22 18
-grid       ff_hot   sampled  +30%   1.5   6     1/8   32       138.1   17.5      1       -17 -16 22
-grid       ff_hot   sampled  -30%   1.5   6     1/8   32       133.2   17.1      2       -12 -26 18
-grid       ff_hot   allpass  +30%   2     6     1/8   32       125.7   26.8      1       -13 -28 21
-grid       ff_hot   allpass  -30%   2     6     1/8   32       130.8   16.9      2       -17 -22 18
-grid       ff_hot   sampled  +30%   2     6     1/8   32       139.6   20.0      1       -18 -16 22
-grid       ff_hot   sampled  -30%   2     6     1/8   32       130.4   20.0      2       -11 -28 18
-=========  =======  =======  =====  ====  ====  ====  =======  ======  ========  ======  ===========
+=====  =======  =======  =====  ====  =========  ====  ====  =======  ======  ========  ======  ==========
+Sweep  Corner   Form     Error  Gain  Settle ps  Bits  mu    Divider  Eye mV  Conv. us  Dither  Codes
+=====  =======  =======  =====  ====  =========  ====  ====  =======  ======  ========  ======  ==========
+grid   tt       held     +0%    0.80  200        6     1/8   32       137.6   12.9      2       -10 -17 19
+grid   tt       allpass  +15%   0.80  200        6     1/8   32       144.1   23.4      2       -11 -29 22
+grid   tt       allpass  -15%   0.80  200        6     1/8   32       144.7   17.5      2       -14 -25 20
+grid   tt       held     +0%    0.80  300        6     1/8   32       132.8   16.7      2       -11 -19 19
+grid   tt       allpass  +15%   0.80  300        6     1/8   32       139.5   20.8      2       -12 -29 22
+grid   tt       allpass  -15%   0.80  300        6     1/8   32       143.4   17.6      2       -13 -27 20
+grid   tt       held     +0%    0.80  400        6     1/8   32       132.5   14.3      2       -11 -19 18
+grid   tt       allpass  +15%   0.80  400        6     1/8   32       136.5   22.8      2       -13 -30 22
+grid   tt       allpass  -15%   0.80  400        6     1/8   32       141.0   20.3      2       -13 -28 20
+grid   tt       held     +0%    0.80  500        6     1/8   32       131.6   14.3      2       -11 -20 18
+grid   tt       allpass  +15%   0.80  500        6     1/8   32       132.1   23.6      2       -14 -31 21
+grid   tt       allpass  -15%   0.80  500        6     1/8   32       138.0   20.3      2       -13 -28 20
+grid   tt       held     +0%    0.80  600        6     1/8   32       127.4   16.7      2       -12 -22 18
+grid   tt       allpass  +15%   0.80  600        6     1/8   32       122.5   20.8      1       -13 -31 21
+grid   tt       allpass  -15%   0.80  600        6     1/8   32       133.8   20.8      2       -14 -29 20
+grid   tt       held     +0%    0.85  200        6     1/8   32       155.6   13.8      2       -11 -17 21
+grid   tt       allpass  +15%   0.85  200        6     1/8   32       150.5   23.4      2       -12 -28 23
+grid   tt       allpass  -15%   0.85  200        6     1/8   32       153.2   17.5      2       -14 -24 21
+grid   tt       held     +0%    0.85  300        6     1/8   32       153.1   13.2      2       -11 -17 21
+grid   tt       allpass  +15%   0.85  300        6     1/8   32       149.5   23.4      3       -12 -28 23
+grid   tt       allpass  -15%   0.85  300        6     1/8   32       152.5   17.6      3       -13 -26 21
+grid   tt       held     +0%    0.85  400        6     1/8   32       148.9   13.8      2       -12 -18 21
+grid   tt       allpass  +15%   0.85  400        6     1/8   32       145.4   23.3      2       -13 -28 23
+grid   tt       allpass  -15%   0.85  400        6     1/8   32       150.7   17.6      2       -14 -26 21
+grid   tt       held     +0%    0.85  500        6     1/8   32       146.9   14.2      3       -12 -19 20
+grid   tt       allpass  +15%   0.85  500        6     1/8   32       139.9   23.5      2       -14 -29 23
+grid   tt       allpass  -15%   0.85  500        6     1/8   32       148.1   17.6      2       -14 -26 21
+grid   tt       held     +0%    0.85  600        6     1/8   32       146.2   14.1      2       -12 -20 20
+grid   tt       allpass  +15%   0.85  600        6     1/8   32       133.1   23.4      1       -13 -31 22
+grid   tt       allpass  -15%   0.85  600        6     1/8   32       142.4   20.3      2       -15 -27 21
+grid   tt       held     +0%    0.90  200        6     1/8   32       171.3   13.5      2       -12 -16 24
+grid   tt       allpass  +15%   0.90  200        6     1/8   32       161.7   20.3      2       -12 -26 24
+grid   tt       allpass  -15%   0.90  200        6     1/8   32       161.6   17.5      2       -15 -23 23
+grid   tt       held     +0%    0.90  300        6     1/8   32       169.3   13.8      2       -12 -17 23
+grid   tt       allpass  +15%   0.90  300        6     1/8   32       156.3   23.2      2       -13 -27 24
+grid   tt       allpass  -15%   0.90  300        6     1/8   32       159.9   20.0      2       -14 -25 23
+grid   tt       held     +0%    0.90  400        6     1/8   32       168.2   13.8      2       -12 -17 23
+grid   tt       allpass  +15%   0.90  400        6     1/8   32       150.0   24.0      2       -14 -28 24
+grid   tt       allpass  -15%   0.90  400        6     1/8   32       159.8   17.0      2       -14 -24 23
+grid   tt       held     +0%    0.90  500        6     1/8   32       166.8   13.8      1       -13 -17 23
+grid   tt       allpass  +15%   0.90  500        6     1/8   32       147.1   24.0      2       -15 -28 24
+grid   tt       allpass  -15%   0.90  500        6     1/8   32       157.1   17.6      2       -15 -25 23
+grid   tt       held     +0%    0.90  600        6     1/8   32       161.1   16.7      2       -12 -20 22
+grid   tt       allpass  +15%   0.90  600        6     1/8   32       141.3   26.6      1       -14 -31 23
+grid   tt       allpass  -15%   0.90  600        6     1/8   32       152.3   20.0      2       -15 -26 22
+grid   tt       held     +0%    0.95  200        6     1/8   32       193.9   13.6      2       -12 -15 27
+grid   tt       allpass  +15%   0.95  200        6     1/8   32       171.0   17.5      2       -13 -24 26
+grid   tt       allpass  -15%   0.95  200        6     1/8   32       171.0   16.8      2       -16 -21 24
+grid   tt       held     +0%    0.95  300        6     1/8   32       190.8   13.6      2       -13 -15 26
+grid   tt       allpass  +15%   0.95  300        6     1/8   32       165.9   20.7      2       -14 -25 26
+grid   tt       allpass  -15%   0.95  300        6     1/8   32       168.0   19.7      3       -15 -24 24
+grid   tt       held     +0%    0.95  400        6     1/8   32       186.9   13.8      2       -13 -16 26
+grid   tt       allpass  +15%   0.95  400        6     1/8   32       158.1   24.0      2       -15 -27 25
+grid   tt       allpass  -15%   0.95  400        6     1/8   32       167.7   17.1      2       -15 -23 24
+grid   tt       held     +0%    0.95  500        6     1/8   32       184.6   13.8      2       -13 -17 25
+grid   tt       allpass  +15%   0.95  500        6     1/8   32       152.8   23.4      2       -16 -27 25
+grid   tt       allpass  -15%   0.95  500        6     1/8   32       163.4   17.6      2       -16 -24 24
+grid   tt       held     +0%    0.95  600        6     1/8   32       180.8   15.6      2       -14 -18 25
+grid   tt       allpass  +15%   0.95  600        6     1/8   32       147.8   27.4      1       -15 -30 24
+grid   tt       allpass  -15%   0.95  600        6     1/8   32       162.6   17.6      2       -16 -24 23
+grid   tt       held     +0%    1.00  200        6     1/8   32       214.4   13.8      2       -13 -14 29
+grid   tt       allpass  +15%   1.00  200        6     1/8   32       178.4   20.7      2       -14 -24 27
+grid   tt       allpass  -15%   1.00  200        6     1/8   32       181.7   16.9      2       -17 -20 25
+grid   tt       held     +0%    1.00  300        6     1/8   32       210.8   14.1      1       -14 -14 29
+grid   tt       allpass  +15%   1.00  300        6     1/8   32       175.7   20.7      2       -14 -24 27
+grid   tt       allpass  -15%   1.00  300        6     1/8   32       179.6   17.0      2       -15 -22 25
+grid   tt       held     +0%    1.00  400        6     1/8   32       205.8   13.8      3       -13 -15 28
+grid   tt       allpass  +15%   1.00  400        6     1/8   32       171.3   20.7      2       -15 -24 26
+grid   tt       allpass  -15%   1.00  400        6     1/8   32       173.4   17.5      2       -16 -23 25
+grid   tt       held     +0%    1.00  500        6     1/8   32       206.3   14.1      1       -14 -16 28
+grid   tt       allpass  +15%   1.00  500        6     1/8   32       160.9   23.5      2       -16 -26 26
+grid   tt       allpass  -15%   1.00  500        6     1/8   32       173.1   20.0      2       -17 -23 25
+grid   tt       held     +0%    1.00  600        6     1/8   32       201.6   16.7      1       -14 -18 28
+grid   tt       allpass  +15%   1.00  600        6     1/8   32       154.9   27.4      2       -16 -29 26
+grid   tt       allpass  -15%   1.00  600        6     1/8   32       169.5   17.6      2       -17 -23 25
+grid   ss_hot   held     +0%    0.80  200        6     1/8   32       119.9   13.9      1       -11 -20 17
+grid   ss_hot   allpass  +15%   0.80  200        6     1/8   32       122.2   23.4      2       -13 -30 19
+grid   ss_hot   allpass  -15%   0.80  200        6     1/8   32       124.6   20.0      2       -14 -28 18
+grid   ss_hot   held     +0%    0.80  300        6     1/8   32       116.6   16.3      2       -11 -21 16
+grid   ss_hot   allpass  +15%   0.80  300        6     1/8   32       118.2   23.4      1       -13 -31 19
+grid   ss_hot   allpass  -15%   0.80  300        6     1/8   32       122.8   20.0      2       -14 -28 17
+grid   ss_hot   held     +0%    0.80  400        6     1/8   32       117.0   14.3      2       -11 -21 16
+grid   ss_hot   allpass  +15%   0.80  400        6     1/8   32       110.8   22.8      2       -14 -31 19
+grid   ss_hot   allpass  -15%   0.80  400        6     1/8   32       120.5   20.8      2       -14 -29 17
+grid   ss_hot   held     +0%    0.80  500        6     1/8   32       114.1   16.3      2       -11 -23 16
+grid   ss_hot   allpass  +15%   0.80  500        6     1/8   32       108.5   20.3      1       -14 -31 19
+grid   ss_hot   allpass  -15%   0.80  500        6     1/8   32       119.6   20.1      2       -13 -30 18
+grid   ss_hot   held     +0%    0.80  600        6     1/8   32       109.5   17.0      2       -11 -26 16
+grid   ss_hot   allpass  +15%   0.80  600        6     1/8   32       102.0   23.6      2       -16 -31 18
+grid   ss_hot   allpass  -15%   0.80  600        6     1/8   32       116.7   20.8      3       -14 -31 17
+grid   ss_hot   held     +0%    0.85  200        6     1/8   32       135.8   13.5      2       -11 -18 19
+grid   ss_hot   allpass  +15%   0.85  200        6     1/8   32       130.8   20.3      3       -14 -28 20
+grid   ss_hot   allpass  -15%   0.85  200        6     1/8   32       131.2   19.5      2       -14 -27 19
+grid   ss_hot   held     +0%    0.85  300        6     1/8   32       132.3   16.7      1       -11 -20 19
+grid   ss_hot   allpass  +15%   0.85  300        6     1/8   32       128.2   24.0      1       -12 -31 20
+grid   ss_hot   allpass  -15%   0.85  300        6     1/8   32       130.0   20.0      2       -15 -27 19
+grid   ss_hot   held     +0%    0.85  400        6     1/8   32       131.8   14.3      2       -11 -20 18
+grid   ss_hot   allpass  +15%   0.85  400        6     1/8   32       123.5   24.0      1       -13 -31 20
+grid   ss_hot   allpass  -15%   0.85  400        6     1/8   32       128.2   20.0      2       -15 -27 19
+grid   ss_hot   held     +0%    0.85  500        6     1/8   32       127.1   16.7      3       -12 -22 18
+grid   ss_hot   allpass  +15%   0.85  500        6     1/8   32       116.5   24.0      2       -15 -31 20
+grid   ss_hot   allpass  -15%   0.85  500        6     1/8   32       127.5   20.3      2       -14 -29 19
+grid   ss_hot   held     +0%    0.85  600        6     1/8   32       124.5   16.7      2       -12 -24 18
+grid   ss_hot   allpass  +15%   0.85  600        6     1/8   32       112.6   23.2      1       -16 -31 20
+grid   ss_hot   allpass  -15%   0.85  600        6     1/8   32       124.6   20.1      2       -15 -29 18
+grid   ss_hot   held     +0%    0.90  200        6     1/8   32       154.3   12.9      2       -11 -17 21
+grid   ss_hot   allpass  +15%   0.90  200        6     1/8   32       139.2   20.0      3       -14 -26 21
+grid   ss_hot   allpass  -15%   0.90  200        6     1/8   32       139.9   17.4      2       -15 -25 20
+grid   ss_hot   held     +0%    0.90  300        6     1/8   32       148.1   14.3      2       -12 -19 21
+grid   ss_hot   allpass  +15%   0.90  300        6     1/8   32       132.5   27.3      1       -14 -31 21
+grid   ss_hot   allpass  -15%   0.90  300        6     1/8   32       139.2   17.5      1       -16 -25 20
+grid   ss_hot   held     +0%    0.90  400        6     1/8   32       146.2   14.3      2       -12 -20 20
+grid   ss_hot   allpass  +15%   0.90  400        6     1/8   32       129.7   26.8      1       -14 -31 21
+grid   ss_hot   allpass  -15%   0.90  400        6     1/8   32       136.4   20.1      2       -16 -26 20
+grid   ss_hot   held     +0%    0.90  500        6     1/8   32       144.6   14.1      2       -12 -20 20
+grid   ss_hot   allpass  +15%   0.90  500        6     1/8   32       125.5   27.2      1       -15 -31 21
+grid   ss_hot   allpass  -15%   0.90  500        6     1/8   32       134.1   20.3      2       -15 -28 20
+grid   ss_hot   held     +0%    0.90  600        6     1/8   32       139.2   16.3      2       -12 -22 20
+grid   ss_hot   allpass  +15%   0.90  600        6     1/8   32       119.5   24.1      1       -17 -31 21
+grid   ss_hot   allpass  -15%   0.90  600        6     1/8   32       131.6   20.3      2       -15 -28 20
+grid   ss_hot   held     +0%    0.95  200        6     1/8   32       171.1   13.8      2       -12 -17 24
+grid   ss_hot   allpass  +15%   0.95  200        6     1/8   32       147.3   20.0      2       -15 -25 22
+grid   ss_hot   allpass  -15%   0.95  200        6     1/8   32       146.9   17.4      2       -16 -24 21
+grid   ss_hot   held     +0%    0.95  300        6     1/8   32       166.6   13.8      2       -13 -17 23
+grid   ss_hot   allpass  +15%   0.95  300        6     1/8   32       138.0   24.1      2       -14 -29 23
+grid   ss_hot   allpass  -15%   0.95  300        6     1/8   32       146.3   17.4      2       -17 -24 21
+grid   ss_hot   held     +0%    0.95  400        6     1/8   32       163.3   16.3      2       -13 -19 23
+grid   ss_hot   allpass  +15%   0.95  400        6     1/8   32       132.0   33.8      1       -15 -31 22
+grid   ss_hot   allpass  -15%   0.95  400        6     1/8   32       143.3   17.5      2       -17 -24 21
+grid   ss_hot   held     +0%    0.95  500        6     1/8   32       161.7   13.8      2       -13 -19 22
+grid   ss_hot   allpass  +15%   0.95  500        6     1/8   32       129.0   27.4      2       -17 -31 22
+grid   ss_hot   allpass  -15%   0.95  500        6     1/8   32       141.9   20.0      2       -15 -26 21
+grid   ss_hot   held     +0%    0.95  600        6     1/8   32       156.2   16.4      2       -13 -21 22
+grid   ss_hot   allpass  +15%   0.95  600        6     1/8   32       125.9   27.2      1       -17 -31 22
+grid   ss_hot   allpass  -15%   0.95  600        6     1/8   32       138.6   20.3      2       -16 -27 20
+grid   ss_hot   held     +0%    1.00  200        6     1/8   32       190.2   13.9      1       -13 -15 26
+grid   ss_hot   allpass  +15%   1.00  200        6     1/8   32       151.6   20.8      2       -16 -25 24
+grid   ss_hot   allpass  -15%   1.00  200        6     1/8   32       153.8   17.1      2       -17 -23 22
+grid   ss_hot   held     +0%    1.00  300        6     1/8   32       184.6   13.8      2       -13 -17 26
+grid   ss_hot   allpass  +15%   1.00  300        6     1/8   32       145.3   30.6      1       -14 -29 23
+grid   ss_hot   allpass  -15%   1.00  300        6     1/8   32       153.1   17.4      2       -17 -23 22
+grid   ss_hot   held     +0%    1.00  400        6     1/8   32       182.2   13.8      2       -13 -17 25
+grid   ss_hot   allpass  +15%   1.00  400        6     1/8   32       140.4   24.0      2       -16 -28 23
+grid   ss_hot   allpass  -15%   1.00  400        6     1/8   32       150.9   17.4      2       -18 -23 22
+grid   ss_hot   held     +0%    1.00  500        6     1/8   32       175.3   14.7      2       -14 -19 25
+grid   ss_hot   allpass  +15%   1.00  500        6     1/8   32       132.0   30.6      2       -18 -30 23
+grid   ss_hot   allpass  -15%   1.00  500        6     1/8   32       149.6   17.5      2       -18 -23 22
+grid   ss_hot   held     +0%    1.00  600        6     1/8   32       173.9   15.8      2       -14 -20 24
+grid   ss_hot   allpass  +15%   1.00  600        6     1/8   32       128.2   27.4      2       -19 -30 23
+grid   ss_hot   allpass  -15%   1.00  600        6     1/8   32       145.3   20.3      2       -17 -26 22
+grid   ss_cold  held     +0%    0.80  200        6     1/8   32       118.2   13.6      2       -10 -18 16
+grid   ss_cold  allpass  +15%   0.80  200        6     1/8   32       123.6   20.8      2       -10 -30 19
+grid   ss_cold  allpass  -15%   0.80  200        6     1/8   32       124.1   20.0      2       -13 -27 17
+grid   ss_cold  held     +0%    0.80  300        6     1/8   32       117.4   13.2      2       -10 -18 16
+grid   ss_cold  allpass  +15%   0.80  300        6     1/8   32       120.2   24.0      2       -11 -31 19
+grid   ss_cold  allpass  -15%   0.80  300        6     1/8   32       122.8   20.0      2       -13 -27 17
+grid   ss_cold  held     +0%    0.80  400        6     1/8   32       114.7   13.8      2       -11 -19 16
+grid   ss_cold  allpass  +15%   0.80  400        6     1/8   32       117.2   23.2      2       -12 -31 19
+grid   ss_cold  allpass  -15%   0.80  400        6     1/8   32       121.0   20.1      2       -14 -27 17
+grid   ss_cold  held     +0%    0.80  500        6     1/8   32       110.8   16.3      2       -11 -21 16
+grid   ss_cold  allpass  +15%   0.80  500        6     1/8   32       112.4   22.8      1       -13 -31 19
+grid   ss_cold  allpass  -15%   0.80  500        6     1/8   32       119.0   20.3      2       -13 -30 17
+grid   ss_cold  held     +0%    0.80  600        6     1/8   32       109.5   16.9      2       -11 -22 15
+grid   ss_cold  allpass  +15%   0.80  600        6     1/8   32       107.1   23.2      1       -14 -31 18
+grid   ss_cold  allpass  -15%   0.80  600        6     1/8   32       115.3   23.4      2       -13 -31 17
+grid   ss_cold  held     +0%    0.85  200        6     1/8   32       133.1   13.0      2       -11 -17 18
+grid   ss_cold  allpass  +15%   0.85  200        6     1/8   32       131.7   24.0      2       -11 -29 20
+grid   ss_cold  allpass  -15%   0.85  200        6     1/8   32       132.6   17.0      2       -14 -25 18
+grid   ss_cold  held     +0%    0.85  300        6     1/8   32       133.3   12.9      2       -11 -17 18
+grid   ss_cold  allpass  +15%   0.85  300        6     1/8   32       128.6   23.4      2       -11 -29 20
+grid   ss_cold  allpass  -15%   0.85  300        6     1/8   32       131.8   17.0      2       -14 -25 18
+grid   ss_cold  held     +0%    0.85  400        6     1/8   32       130.2   13.5      2       -11 -18 18
+grid   ss_cold  allpass  +15%   0.85  400        6     1/8   32       124.1   24.0      2       -12 -30 20
+grid   ss_cold  allpass  -15%   0.85  400        6     1/8   32       128.3   20.1      2       -14 -26 18
+grid   ss_cold  held     +0%    0.85  500        6     1/8   32       126.7   14.3      2       -12 -20 18
+grid   ss_cold  allpass  +15%   0.85  500        6     1/8   32       120.1   23.5      2       -13 -30 19
+grid   ss_cold  allpass  -15%   0.85  500        6     1/8   32       126.1   20.0      2       -14 -28 18
+grid   ss_cold  held     +0%    0.85  600        6     1/8   32       125.0   16.7      2       -11 -21 17
+grid   ss_cold  allpass  +15%   0.85  600        6     1/8   32       114.7   23.6      1       -14 -31 19
+grid   ss_cold  allpass  -15%   0.85  600        6     1/8   32       123.6   20.8      2       -14 -29 18
+grid   ss_cold  held     +0%    0.90  200        6     1/8   32       150.3   13.2      1       -12 -16 21
+grid   ss_cold  allpass  +15%   0.90  200        6     1/8   32       135.6   24.1      2       -12 -29 21
+grid   ss_cold  allpass  -15%   0.90  200        6     1/8   32       139.7   17.0      2       -14 -24 19
+grid   ss_cold  held     +0%    0.90  300        6     1/8   32       148.9   13.8      2       -12 -17 20
+grid   ss_cold  allpass  +15%   0.90  300        6     1/8   32       133.4   24.1      2       -13 -29 21
+grid   ss_cold  allpass  -15%   0.90  300        6     1/8   32       139.7   17.5      2       -15 -24 20
+grid   ss_cold  held     +0%    0.90  400        6     1/8   32       146.9   13.2      2       -12 -17 20
+grid   ss_cold  allpass  +15%   0.90  400        6     1/8   32       130.4   24.1      2       -13 -29 21
+grid   ss_cold  allpass  -15%   0.90  400        6     1/8   32       136.5   17.5      2       -15 -24 19
+grid   ss_cold  held     +0%    0.90  500        6     1/8   32       141.8   13.9      2       -13 -18 20
+grid   ss_cold  allpass  +15%   0.90  500        6     1/8   32       126.9   24.0      2       -14 -29 21
+grid   ss_cold  allpass  -15%   0.90  500        6     1/8   32       135.6   17.6      2       -14 -26 19
+grid   ss_cold  held     +0%    0.90  600        6     1/8   32       138.0   16.9      3       -12 -21 19
+grid   ss_cold  allpass  +15%   0.90  600        6     1/8   32       121.4   26.6      2       -15 -31 20
+grid   ss_cold  allpass  -15%   0.90  600        6     1/8   32       131.9   20.0      2       -15 -27 19
+grid   ss_cold  held     +0%    0.95  200        6     1/8   32       169.4   12.3      2       -12 -15 23
+grid   ss_cold  allpass  +15%   0.95  200        6     1/8   32       143.9   23.6      2       -12 -27 22
+grid   ss_cold  allpass  -15%   0.95  200        6     1/8   32       146.5   16.3      2       -15 -22 20
+grid   ss_cold  held     +0%    0.95  300        6     1/8   32       164.6   13.9      2       -13 -16 23
+grid   ss_cold  allpass  +15%   0.95  300        6     1/8   32       142.7   23.4      2       -13 -27 22
+grid   ss_cold  allpass  -15%   0.95  300        6     1/8   32       147.4   17.0      2       -15 -23 21
+grid   ss_cold  held     +0%    0.95  400        6     1/8   32       163.8   14.1      2       -12 -17 22
+grid   ss_cold  allpass  +15%   0.95  400        6     1/8   32       137.1   24.1      2       -14 -28 22
+grid   ss_cold  allpass  -15%   0.95  400        6     1/8   32       143.4   17.0      2       -16 -23 21
+grid   ss_cold  held     +0%    0.95  500        6     1/8   32       161.4   13.6      2       -13 -17 22
+grid   ss_cold  allpass  +15%   0.95  500        6     1/8   32       134.2   24.1      2       -15 -28 22
+grid   ss_cold  allpass  -15%   0.95  500        6     1/8   32       143.0   17.6      2       -15 -25 21
+grid   ss_cold  held     +0%    0.95  600        6     1/8   32       156.2   13.8      2       -13 -19 22
+grid   ss_cold  allpass  +15%   0.95  600        6     1/8   32       127.3   24.0      2       -16 -29 21
+grid   ss_cold  allpass  -15%   0.95  600        6     1/8   32       138.7   17.5      3       -15 -25 20
+grid   ss_cold  held     +0%    1.00  200        6     1/8   32       185.1   13.6      2       -12 -15 26
+grid   ss_cold  allpass  +15%   1.00  200        6     1/8   32       152.4   24.0      2       -13 -26 23
+grid   ss_cold  allpass  -15%   1.00  200        6     1/8   32       155.8   16.4      2       -16 -21 22
+grid   ss_cold  held     +0%    1.00  300        6     1/8   32       182.3   13.6      2       -13 -15 25
+grid   ss_cold  allpass  +15%   1.00  300        6     1/8   32       146.3   27.3      2       -14 -27 23
+grid   ss_cold  allpass  -15%   1.00  300        6     1/8   32       155.0   15.5      2       -16 -21 22
+grid   ss_cold  held     +0%    1.00  400        6     1/8   32       179.6   13.8      2       -14 -15 25
+grid   ss_cold  allpass  +15%   1.00  400        6     1/8   32       143.6   24.1      2       -15 -27 23
+grid   ss_cold  allpass  -15%   1.00  400        6     1/8   32       151.8   17.0      2       -17 -22 22
+grid   ss_cold  held     +0%    1.00  500        6     1/8   32       176.3   13.8      2       -13 -17 24
+grid   ss_cold  allpass  +15%   1.00  500        6     1/8   32       140.1   24.0      2       -16 -27 23
+grid   ss_cold  allpass  -15%   1.00  500        6     1/8   32       150.4   16.9      2       -15 -23 22
+grid   ss_cold  held     +0%    1.00  600        6     1/8   32       173.3   14.1      2       -14 -18 24
+grid   ss_cold  allpass  +15%   1.00  600        6     1/8   32       134.2   24.0      2       -17 -27 22
+grid   ss_cold  allpass  -15%   1.00  600        6     1/8   32       147.3   17.6      2       -16 -24 21
+grid   ff_cold  held     +0%    0.80  200        6     1/8   32       150.8   13.0      2       -10 -16 21
+grid   ff_cold  allpass  +15%   0.80  200        6     1/8   32       158.4   26.5      2       -11 -29 24
+grid   ff_cold  allpass  -15%   0.80  200        6     1/8   32       162.2   17.5      2       -13 -24 22
+grid   ff_cold  held     +0%    0.80  300        6     1/8   32       146.2   16.3      2       -11 -18 21
+grid   ff_cold  allpass  +15%   0.80  300        6     1/8   32       155.6   24.0      2       -12 -29 24
+grid   ff_cold  allpass  -15%   0.80  300        6     1/8   32       161.4   17.5      2       -12 -26 23
+grid   ff_cold  held     +0%    0.80  400        6     1/8   32       145.6   16.7      2       -11 -18 20
+grid   ff_cold  allpass  +15%   0.80  400        6     1/8   32       150.2   26.6      2       -12 -30 24
+grid   ff_cold  allpass  -15%   0.80  400        6     1/8   32       159.4   17.6      2       -12 -26 23
+grid   ff_cold  held     +0%    0.80  500        6     1/8   32       144.4   13.6      2       -11 -18 20
+grid   ff_cold  allpass  +15%   0.80  500        6     1/8   32       147.8   24.0      2       -13 -30 23
+grid   ff_cold  allpass  -15%   0.80  500        6     1/8   32       156.0   20.1      2       -13 -27 22
+grid   ff_cold  held     +0%    0.80  600        6     1/8   32       142.0   13.8      2       -12 -20 20
+grid   ff_cold  allpass  +15%   0.80  600        6     1/8   32       139.0   22.8      1       -12 -31 23
+grid   ff_cold  allpass  -15%   0.80  600        6     1/8   32       149.9   20.8      2       -13 -28 22
+grid   ff_cold  held     +0%    0.85  200        6     1/8   32       169.1   13.6      2       -11 -16 24
+grid   ff_cold  allpass  +15%   0.85  200        6     1/8   32       170.7   20.7      2       -11 -26 26
+grid   ff_cold  allpass  -15%   0.85  200        6     1/8   32       172.5   16.9      2       -14 -22 24
+grid   ff_cold  held     +0%    0.85  300        6     1/8   32       167.6   13.6      2       -11 -16 23
+grid   ff_cold  allpass  +15%   0.85  300        6     1/8   32       167.4   20.8      2       -11 -27 25
+grid   ff_cold  allpass  -15%   0.85  300        6     1/8   32       167.9   17.5      2       -13 -25 24
+grid   ff_cold  held     +0%    0.85  400        6     1/8   32       167.0   13.0      2       -12 -16 23
+grid   ff_cold  allpass  +15%   0.85  400        6     1/8   32       159.8   23.6      2       -13 -28 26
+grid   ff_cold  allpass  -15%   0.85  400        6     1/8   32       166.9   17.5      2       -13 -25 24
+grid   ff_cold  held     +0%    0.85  500        6     1/8   32       162.2   16.3      2       -12 -18 23
+grid   ff_cold  allpass  +15%   0.85  500        6     1/8   32       152.3   26.8      2       -14 -30 25
+grid   ff_cold  allpass  -15%   0.85  500        6     1/8   32       165.9   17.5      2       -14 -25 24
+grid   ff_cold  held     +0%    0.85  600        6     1/8   32       159.6   14.3      2       -12 -19 22
+grid   ff_cold  allpass  +15%   0.85  600        6     1/8   32       148.0   27.2      1       -13 -31 25
+grid   ff_cold  allpass  -15%   0.85  600        6     1/8   32       162.3   20.0      2       -14 -26 24
+grid   ff_cold  held     +0%    0.90  200        6     1/8   32       191.0   13.8      2       -12 -15 26
+grid   ff_cold  allpass  +15%   0.90  200        6     1/8   32       178.3   23.2      2       -12 -26 27
+grid   ff_cold  allpass  -15%   0.90  200        6     1/8   32       182.6   16.9      2       -14 -21 25
+grid   ff_cold  held     +0%    0.90  300        6     1/8   32       187.1   13.0      2       -12 -15 26
+grid   ff_cold  allpass  +15%   0.90  300        6     1/8   32       177.3   20.7      2       -12 -25 27
+grid   ff_cold  allpass  -15%   0.90  300        6     1/8   32       181.7   16.9      2       -15 -21 25
+grid   ff_cold  held     +0%    0.90  400        6     1/8   32       183.1   13.8      2       -12 -16 26
+grid   ff_cold  allpass  +15%   0.90  400        6     1/8   32       172.1   22.9      2       -13 -26 27
+grid   ff_cold  allpass  -15%   0.90  400        6     1/8   32       178.0   17.6      3       -14 -24 25
+grid   ff_cold  held     +0%    0.90  500        6     1/8   32       183.8   14.3      1       -13 -17 25
+grid   ff_cold  allpass  +15%   0.90  500        6     1/8   32       164.4   23.3      2       -14 -27 26
+grid   ff_cold  allpass  -15%   0.90  500        6     1/8   32       173.4   17.5      2       -14 -24 25
+grid   ff_cold  held     +0%    0.90  600        6     1/8   32       180.9   13.8      2       -13 -17 25
+grid   ff_cold  allpass  +15%   0.90  600        6     1/8   32       158.3   30.6      1       -14 -31 26
+grid   ff_cold  allpass  -15%   0.90  600        6     1/8   32       168.9   20.3      2       -15 -25 25
+grid   ff_cold  held     +0%    0.95  200        6     1/8   32       213.2   13.6      2       -12 -14 29
+grid   ff_cold  allpass  +15%   0.95  200        6     1/8   32       190.1   20.7      2       -12 -24 28
+grid   ff_cold  allpass  -15%   0.95  200        6     1/8   32       191.4   16.3      1       -15 -20 27
+grid   ff_cold  held     +0%    0.95  300        6     1/8   32       210.2   13.9      1       -13 -14 29
+grid   ff_cold  allpass  +15%   0.95  300        6     1/8   32       183.9   23.2      2       -13 -25 28
+grid   ff_cold  allpass  -15%   0.95  300        6     1/8   32       191.3   17.0      2       -16 -20 27
+grid   ff_cold  held     +0%    0.95  400        6     1/8   32       206.9   13.8      2       -13 -15 28
+grid   ff_cold  allpass  +15%   0.95  400        6     1/8   32       177.0   24.0      2       -14 -26 28
+grid   ff_cold  allpass  -15%   0.95  400        6     1/8   32       189.6   16.9      2       -14 -22 27
+grid   ff_cold  held     +0%    0.95  500        6     1/8   32       204.6   13.8      2       -13 -15 28
+grid   ff_cold  allpass  +15%   0.95  500        6     1/8   32       173.2   24.0      2       -15 -26 28
+grid   ff_cold  allpass  -15%   0.95  500        6     1/8   32       184.8   17.5      2       -15 -23 27
+grid   ff_cold  held     +0%    0.95  600        6     1/8   32       199.4   14.3      2       -13 -17 28
+grid   ff_cold  allpass  +15%   0.95  600        6     1/8   32       165.3   33.8      1       -14 -30 27
+grid   ff_cold  allpass  -15%   0.95  600        6     1/8   32       180.1   20.1      2       -16 -24 26
+grid   ff_cold  held     +0%    1.00  200        6     1/8   32       235.1   13.8      2       -13 -13 32
+grid   ff_cold  allpass  +15%   1.00  200        6     1/8   32       199.1   20.1      2       -13 -23 30
+grid   ff_cold  allpass  -15%   1.00  200        6     1/8   32       201.9   16.4      2       -16 -19 28
+grid   ff_cold  held     +0%    1.00  300        6     1/8   32       230.1   13.8      2       -13 -14 32
+grid   ff_cold  allpass  +15%   1.00  300        6     1/8   32       196.7   20.7      2       -14 -23 29
+grid   ff_cold  allpass  -15%   1.00  300        6     1/8   32       200.6   17.0      1       -17 -19 28
+grid   ff_cold  held     +0%    1.00  400        6     1/8   32       228.6   13.8      2       -14 -14 31
+grid   ff_cold  allpass  +15%   1.00  400        6     1/8   32       186.2   24.0      2       -15 -25 29
+grid   ff_cold  allpass  -15%   1.00  400        6     1/8   32       195.1   17.5      2       -15 -22 28
+grid   ff_cold  held     +0%    1.00  500        6     1/8   32       227.1   14.0      2       -14 -14 31
+grid   ff_cold  allpass  +15%   1.00  500        6     1/8   32       179.7   26.6      2       -16 -26 29
+grid   ff_cold  allpass  -15%   1.00  500        6     1/8   32       194.0   17.5      2       -16 -22 28
+grid   ff_cold  held     +0%    1.00  600        6     1/8   32       222.3   14.7      2       -14 -16 31
+grid   ff_cold  allpass  +15%   1.00  600        6     1/8   32       176.6   27.4      1       -15 -28 28
+grid   ff_cold  allpass  -15%   1.00  600        6     1/8   32       190.0   17.5      2       -16 -22 28
+grid   ff_hot   held     +0%    0.80  200        6     1/8   32       147.2   13.6      2       -10 -18 20
+grid   ff_hot   allpass  +15%   0.80  200        6     1/8   32       153.3   24.0      2       -11 -30 23
+grid   ff_hot   allpass  -15%   0.80  200        6     1/8   32       153.2   17.6      2       -14 -26 22
+grid   ff_hot   held     +0%    0.80  300        6     1/8   32       146.1   13.5      2       -10 -18 20
+grid   ff_hot   allpass  +15%   0.80  300        6     1/8   32       147.8   24.0      2       -12 -30 24
+grid   ff_hot   allpass  -15%   0.80  300        6     1/8   32       154.8   17.5      2       -12 -27 22
+grid   ff_hot   held     +0%    0.80  400        6     1/8   32       142.5   13.8      2       -11 -19 20
+grid   ff_hot   allpass  +15%   0.80  400        6     1/8   32       147.3   24.0      1       -12 -31 23
+grid   ff_hot   allpass  -15%   0.80  400        6     1/8   32       150.4   20.3      2       -13 -28 22
+grid   ff_hot   held     +0%    0.80  500        6     1/8   32       139.7   16.7      2       -11 -21 20
+grid   ff_hot   allpass  +15%   0.80  500        6     1/8   32       142.6   24.0      1       -14 -31 23
+grid   ff_hot   allpass  -15%   0.80  500        6     1/8   32       149.4   20.3      2       -13 -28 22
+grid   ff_hot   held     +0%    0.80  600        6     1/8   32       138.8   14.3      3       -11 -21 19
+grid   ff_hot   allpass  +15%   0.80  600        6     1/8   32       130.3   20.8      1       -13 -31 23
+grid   ff_hot   allpass  -15%   0.80  600        6     1/8   32       146.3   20.8      2       -14 -29 21
+grid   ff_hot   held     +0%    0.85  200        6     1/8   32       169.1   12.9      2       -11 -16 23
+grid   ff_hot   allpass  +15%   0.85  200        6     1/8   32       165.3   20.8      2       -11 -27 25
+grid   ff_hot   allpass  -15%   0.85  200        6     1/8   32       164.7   17.4      2       -15 -24 23
+grid   ff_hot   held     +0%    0.85  300        6     1/8   32       163.1   13.8      2       -12 -18 23
+grid   ff_hot   allpass  +15%   0.85  300        6     1/8   32       161.1   24.0      2       -12 -28 25
+grid   ff_hot   allpass  -15%   0.85  300        6     1/8   32       162.6   17.5      3       -13 -26 23
+grid   ff_hot   held     +0%    0.85  400        6     1/8   32       162.9   14.1      1       -11 -18 22
+grid   ff_hot   allpass  +15%   0.85  400        6     1/8   32       156.5   20.8      2       -13 -28 24
+grid   ff_hot   allpass  -15%   0.85  400        6     1/8   32       160.7   20.0      3       -14 -26 23
+grid   ff_hot   held     +0%    0.85  500        6     1/8   32       160.7   13.6      2       -12 -18 22
+grid   ff_hot   allpass  +15%   0.85  500        6     1/8   32       149.0   23.6      2       -14 -30 24
+grid   ff_hot   allpass  -15%   0.85  500        6     1/8   32       157.9   20.1      2       -14 -27 23
+grid   ff_hot   held     +0%    0.85  600        6     1/8   32       155.9   16.3      2       -12 -21 22
+grid   ff_hot   allpass  +15%   0.85  600        6     1/8   32       143.2   24.0      2       -13 -31 24
+grid   ff_hot   allpass  -15%   0.85  600        6     1/8   32       155.6   20.3      2       -14 -27 23
+grid   ff_hot   held     +0%    0.90  200        6     1/8   32       186.1   13.8      2       -12 -16 26
+grid   ff_hot   allpass  +15%   0.90  200        6     1/8   32       171.7   23.2      2       -13 -27 26
+grid   ff_hot   allpass  -15%   0.90  200        6     1/8   32       174.4   17.0      2       -15 -23 24
+grid   ff_hot   held     +0%    0.90  300        6     1/8   32       184.5   13.6      2       -12 -16 25
+grid   ff_hot   allpass  +15%   0.90  300        6     1/8   32       166.0   24.1      2       -14 -28 26
+grid   ff_hot   allpass  -15%   0.90  300        6     1/8   32       175.5   17.0      2       -14 -24 24
+grid   ff_hot   held     +0%    0.90  400        6     1/8   32       182.1   13.8      2       -12 -17 25
+grid   ff_hot   allpass  +15%   0.90  400        6     1/8   32       162.1   24.0      2       -14 -28 26
+grid   ff_hot   allpass  -15%   0.90  400        6     1/8   32       171.2   17.6      2       -14 -25 24
+grid   ff_hot   held     +0%    0.90  500        6     1/8   32       176.9   13.8      2       -12 -18 25
+grid   ff_hot   allpass  +15%   0.90  500        6     1/8   32       159.7   24.0      2       -15 -28 25
+grid   ff_hot   allpass  -15%   0.90  500        6     1/8   32       167.3   17.5      3       -15 -25 24
+grid   ff_hot   held     +0%    0.90  600        6     1/8   32       176.1   14.1      2       -12 -19 24
+grid   ff_hot   allpass  +15%   0.90  600        6     1/8   32       152.6   24.1      2       -14 -31 25
+grid   ff_hot   allpass  -15%   0.90  600        6     1/8   32       164.1   20.1      2       -16 -26 24
+grid   ff_hot   held     +0%    0.95  200        6     1/8   32       209.2   13.6      2       -12 -15 29
+grid   ff_hot   allpass  +15%   0.95  200        6     1/8   32       184.3   20.7      2       -13 -25 27
+grid   ff_hot   allpass  -15%   0.95  200        6     1/8   32       183.0   17.5      2       -16 -22 26
+grid   ff_hot   held     +0%    0.95  300        6     1/8   32       206.2   13.8      2       -13 -15 28
+grid   ff_hot   allpass  +15%   0.95  300        6     1/8   32       178.2   23.4      2       -13 -26 28
+grid   ff_hot   allpass  -15%   0.95  300        6     1/8   32       184.2   19.7      2       -15 -24 26
+grid   ff_hot   held     +0%    0.95  400        6     1/8   32       201.8   13.8      2       -13 -16 28
+grid   ff_hot   allpass  +15%   0.95  400        6     1/8   32       171.2   23.4      2       -15 -27 27
+grid   ff_hot   allpass  -15%   0.95  400        6     1/8   32       181.1   17.6      2       -15 -24 26
+grid   ff_hot   held     +0%    0.95  500        6     1/8   32       199.7   14.3      2       -13 -17 27
+grid   ff_hot   allpass  +15%   0.95  500        6     1/8   32       161.8   26.8      2       -16 -28 27
+grid   ff_hot   allpass  -15%   0.95  500        6     1/8   32       177.8   17.5      2       -15 -24 26
+grid   ff_hot   held     +0%    0.95  600        6     1/8   32       193.1   16.8      3       -14 -19 27
+grid   ff_hot   allpass  +15%   0.95  600        6     1/8   32       160.6   27.4      2       -15 -30 27
+grid   ff_hot   allpass  -15%   0.95  600        6     1/8   32       172.5   20.3      3       -16 -25 25
+grid   ff_hot   held     +0%    1.00  200        6     1/8   32       229.7   13.6      2       -12 -14 32
+grid   ff_hot   allpass  +15%   1.00  200        6     1/8   32       189.4   23.4      2       -14 -25 29
+grid   ff_hot   allpass  -15%   1.00  200        6     1/8   32       191.7   17.1      2       -17 -21 27
+grid   ff_hot   held     +0%    1.00  300        6     1/8   32       227.9   13.8      2       -13 -14 31
+grid   ff_hot   allpass  +15%   1.00  300        6     1/8   32       186.5   23.4      2       -15 -25 29
+grid   ff_hot   allpass  -15%   1.00  300        6     1/8   32       192.0   16.9      2       -15 -22 27
+grid   ff_hot   held     +0%    1.00  400        6     1/8   32       225.5   14.3      1       -14 -15 31
+grid   ff_hot   allpass  +15%   1.00  400        6     1/8   32       182.9   23.4      2       -16 -25 28
+grid   ff_hot   allpass  -15%   1.00  400        6     1/8   32       189.8   17.1      2       -16 -22 27
+grid   ff_hot   held     +0%    1.00  500        6     1/8   32       221.3   14.3      2       -13 -16 30
+grid   ff_hot   allpass  +15%   1.00  500        6     1/8   32       171.6   24.1      2       -16 -27 28
+grid   ff_hot   allpass  -15%   1.00  500        6     1/8   32       185.9   17.5      2       -16 -23 27
+grid   ff_hot   held     +0%    1.00  600        6     1/8   32       213.1   16.7      2       -14 -18 30
+grid   ff_hot   allpass  +15%   1.00  600        6     1/8   32       170.8   24.0      2       -15 -28 28
+grid   ff_hot   allpass  -15%   1.00  600        6     1/8   32       181.8   20.7      2       -17 -24 27
+error  tt       allpass  -30%   1.00  2 GHz      6     1/8   32       169.6   17.6      2       -17 -23 23
+error  tt       allpass  -20%   1.00  2 GHz      6     1/8   32       178.0   16.9      2       -16 -22 25
+error  tt       allpass  -10%   1.00  2 GHz      6     1/8   32       183.2   16.9      2       -15 -22 26
+error  tt       allpass  +0%    1.00  2 GHz      6     1/8   32       182.2   16.9      2       -14 -22 26
+error  tt       allpass  +10%   1.00  2 GHz      6     1/8   32       180.6   20.1      2       -14 -23 27
+error  tt       allpass  +20%   1.00  2 GHz      6     1/8   32       169.9   23.4      2       -15 -25 27
+error  tt       allpass  +30%   1.00  2 GHz      6     1/8   32       168.0   23.4      2       -12 -27 27
+error  ss_hot   allpass  -30%   1.00  2 GHz      6     1/8   32       145.1   19.5      2       -19 -24 20
+error  ss_hot   allpass  -20%   1.00  2 GHz      6     1/8   32       153.0   17.5      2       -18 -23 21
+error  ss_hot   allpass  -10%   1.00  2 GHz      6     1/8   32       155.9   17.0      2       -17 -23 22
+error  ss_hot   allpass  +0%    1.00  2 GHz      6     1/8   32       155.2   20.1      2       -16 -24 23
+error  ss_hot   allpass  +10%   1.00  2 GHz      6     1/8   32       151.5   24.1      2       -14 -27 23
+error  ss_hot   allpass  +20%   1.00  2 GHz      6     1/8   32       148.8   24.0      1       -15 -27 24
+error  ss_hot   allpass  +30%   1.00  2 GHz      6     1/8   32       140.3   26.8      2       -16 -29 24
+error  ss_cold  allpass  -30%   1.00  2 GHz      6     1/8   32       147.3   17.1      2       -18 -22 20
+error  ss_cold  allpass  -20%   1.00  2 GHz      6     1/8   32       153.9   16.4      2       -17 -21 21
+error  ss_cold  allpass  -10%   1.00  2 GHz      6     1/8   32       153.2   17.6      3       -16 -22 22
+error  ss_cold  allpass  +0%    1.00  2 GHz      6     1/8   32       157.5   16.9      2       -15 -21 23
+error  ss_cold  allpass  +10%   1.00  2 GHz      6     1/8   32       152.8   20.7      2       -13 -25 23
+error  ss_cold  allpass  +20%   1.00  2 GHz      6     1/8   32       149.3   20.8      2       -13 -26 24
+error  ss_cold  allpass  +30%   1.00  2 GHz      6     1/8   32       144.7   24.1      2       -14 -27 24
+error  ff_cold  allpass  -30%   1.00  2 GHz      6     1/8   32       192.9   17.1      2       -18 -20 26
+error  ff_cold  allpass  -20%   1.00  2 GHz      6     1/8   32       200.0   16.8      1       -17 -19 27
+error  ff_cold  allpass  -10%   1.00  2 GHz      6     1/8   32       204.9   17.0      2       -14 -21 29
+error  ff_cold  allpass  +0%    1.00  2 GHz      6     1/8   32       204.2   16.9      2       -13 -21 29
+error  ff_cold  allpass  +10%   1.00  2 GHz      6     1/8   32       201.2   17.6      2       -13 -22 30
+error  ff_cold  allpass  +20%   1.00  2 GHz      6     1/8   32       193.6   23.4      2       -14 -24 30
+error  ff_cold  allpass  +30%   1.00  2 GHz      6     1/8   32       180.5   30.6      1       -15 -27 30
+error  ff_hot   allpass  -30%   1.00  2 GHz      6     1/8   32       184.0   18.6      2       -17 -23 25
+error  ff_hot   allpass  -20%   1.00  2 GHz      6     1/8   32       192.9   17.3      2       -16 -22 27
+error  ff_hot   allpass  -10%   1.00  2 GHz      6     1/8   32       196.5   17.0      2       -15 -22 28
+error  ff_hot   allpass  +0%    1.00  2 GHz      6     1/8   32       198.2   17.0      2       -14 -22 28
+error  ff_hot   allpass  +10%   1.00  2 GHz      6     1/8   32       194.3   17.5      2       -14 -23 29
+error  ff_hot   allpass  +20%   1.00  2 GHz      6     1/8   32       186.2   20.8      2       -15 -25 29
+error  ff_hot   allpass  +30%   1.00  2 GHz      6     1/8   32       180.6   26.8      1       -12 -28 29
+bits   tt       held     +0%    0.90  400        5     1/8   32       164.1   7.3       2       -6 -8 23
+bits   tt       held     +0%    0.90  400        6     1/8   32       168.2   13.8      2       -12 -17 23
+bits   tt       held     +0%    0.90  400        7     1/8   32       171.3   26.8      2       -25 -34 23
+bits   tt       held     +0%    0.90  400        8     1/8   32       171.0   59.0      2       -50 -68 23
+mu     tt       held     +0%    0.90  400        6     1/1   8        161.6   1.2       8       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/1   16       159.7   2.6       11      -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/1   32       161.5   5.7       8       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/1   64       161.8   11.4      7       -13 -17 23
+mu     tt       held     +0%    0.90  400        6     1/2   8        163.4   1.4       6       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/2   16       164.9   3.2       6       -13 -17 23
+mu     tt       held     +0%    0.90  400        6     1/2   32       164.9   6.8       6       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/2   64       166.2   12.6      4       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/4   8        166.8   2.0       4       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/4   16       167.7   4.7       3       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/4   32       168.2   8.2       3       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/4   64       168.7   18.6      3       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/8   8        168.5   3.3       2       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/8   16       169.5   7.0       2       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/8   32       168.2   13.8      2       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/8   64       169.7   28.4      2       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/16  8        169.2   5.5       1       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/16  16       169.5   12.8      1       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/16  32       169.0   24.0      1       -12 -17 23
+mu     tt       held     +0%    0.90  400        6     1/16  64       169.7   47.0      1       -12 -17 23
+bits   ss_hot   held     +0%    0.90  400        5     1/8   32       143.6   7.1       2       -6 -9 20
+bits   ss_hot   held     +0%    0.90  400        6     1/8   32       146.2   14.3      2       -12 -20 20
+bits   ss_hot   held     +0%    0.90  400        7     1/8   32       148.4   30.6      2       -25 -40 21
+bits   ss_hot   held     +0%    0.90  400        8     1/8   32       148.6   82.6      2       -49 -81 21
+mu     ss_hot   held     +0%    0.90  400        6     1/1   8        139.8   1.2       10      -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/1   16       138.7   2.5       11      -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/1   32       140.1   4.7       9       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/1   64       140.6   9.9       7       -11 -20 20
+mu     ss_hot   held     +0%    0.90  400        6     1/2   8        142.4   1.4       5       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/2   16       143.5   3.1       5       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/2   32       143.7   5.9       6       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/2   64       145.9   11.9      5       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/4   8        144.7   2.0       4       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/4   16       146.5   4.5       4       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/4   32       145.2   8.2       4       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/4   64       146.8   17.8      3       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/8   8        147.5   3.4       2       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/8   16       147.3   7.2       2       -13 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/8   32       146.2   14.3      2       -12 -20 20
+mu     ss_hot   held     +0%    0.90  400        6     1/8   64       149.1   28.4      2       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/16  8        147.1   6.0       2       -12 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/16  16       147.3   13.3      1       -13 -19 20
+mu     ss_hot   held     +0%    0.90  400        6     1/16  32       147.3   27.2      1       -12 -20 20
+mu     ss_hot   held     +0%    0.90  400        6     1/16  64       149.1   48.6      1       -12 -19 20
+bits   ss_cold  held     +0%    0.90  400        5     1/8   32       145.0   6.8       2       -6 -8 20
+bits   ss_cold  held     +0%    0.90  400        6     1/8   32       146.9   13.2      2       -12 -17 20
+bits   ss_cold  held     +0%    0.90  400        7     1/8   32       147.5   27.4      3       -24 -35 20
+bits   ss_cold  held     +0%    0.90  400        8     1/8   32       148.1   56.6      3       -49 -69 20
+mu     ss_cold  held     +0%    0.90  400        6     1/1   8        135.9   1.1       9       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/1   16       138.0   2.5       10      -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/1   32       134.0   4.7       9       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/1   64       139.5   9.5       7       -13 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/2   8        141.2   1.4       5       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/2   16       142.9   3.0       5       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/2   32       144.8   5.8       5       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/2   64       143.0   11.7      4       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/4   8        144.3   2.0       3       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/4   16       144.4   4.1       3       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/4   32       145.9   7.8       3       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/4   64       147.1   16.2      2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/8   8        146.0   3.2       2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/8   16       146.5   6.6       2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/8   32       146.9   13.2      2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/8   64       147.4   25.7      2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/16  8        147.2   5.5       2       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/16  16       147.8   11.6      1       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/16  32       147.5   22.9      1       -12 -17 20
+mu     ss_cold  held     +0%    0.90  400        6     1/16  64       147.4   44.6      2       -12 -17 20
+bits   ff_cold  held     +0%    0.90  400        5     1/8   32       179.3   7.8       2       -6 -8 26
+bits   ff_cold  held     +0%    0.90  400        6     1/8   32       183.1   13.8      2       -12 -16 26
+bits   ff_cold  held     +0%    0.90  400        7     1/8   32       186.4   30.3      2       -26 -33 26
+bits   ff_cold  held     +0%    0.90  400        8     1/8   32       187.0   62.4      2       -51 -66 26
+mu     ff_cold  held     +0%    0.90  400        6     1/1   8        177.8   1.4       9       -12 -17 25
+mu     ff_cold  held     +0%    0.90  400        6     1/1   16       175.8   2.6       10      -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/1   32       177.8   6.2       8       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/1   64       180.0   11.9      6       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/2   8        178.2   1.6       7       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/2   16       182.2   3.2       5       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/2   32       181.9   7.0       5       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/2   64       183.6   13.2      4       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/4   8        183.0   2.1       3       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/4   16       184.7   4.5       3       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/4   32       182.5   9.8       5       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/4   64       185.8   16.4      3       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/8   8        184.2   3.4       3       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/8   16       185.2   6.5       1       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/8   32       183.1   13.8      2       -12 -16 26
+mu     ff_cold  held     +0%    0.90  400        6     1/8   64       185.9   26.7      1       -13 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/16  8        185.4   5.5       1       -12 -16 25
+mu     ff_cold  held     +0%    0.90  400        6     1/16  16       185.2   11.3      1       -12 -15 25
+mu     ff_cold  held     +0%    0.90  400        6     1/16  32       184.5   26.8      1       -12 -17 26
+mu     ff_cold  held     +0%    0.90  400        6     1/16  64       185.9   44.8      1       -13 -15 25
+bits   ff_hot   held     +0%    0.90  400        5     1/8   32       176.6   7.4       2       -6 -8 25
+bits   ff_hot   held     +0%    0.90  400        6     1/8   32       182.1   13.8      2       -12 -17 25
+bits   ff_hot   held     +0%    0.90  400        7     1/8   32       183.6   27.4      2       -25 -34 25
+bits   ff_hot   held     +0%    0.90  400        8     1/8   32       184.4   62.3      2       -51 -69 25
+mu     ff_hot   held     +0%    0.90  400        6     1/1   8        169.8   1.3       9       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/1   16       170.9   2.8       10      -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/1   32       167.8   5.9       9       -13 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/1   64       177.3   11.9      6       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/2   8        176.3   1.6       5       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/2   16       177.9   3.2       6       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/2   32       176.0   6.9       5       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/2   64       178.1   13.5      4       -13 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/4   8        180.3   2.1       4       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/4   16       180.7   4.6       3       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/4   32       181.6   9.6       3       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/4   64       181.0   18.3      2       -13 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/8   8        181.9   3.4       2       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/8   16       181.3   7.0       2       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/8   32       182.1   13.8      2       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/8   64       181.3   27.8      1       -13 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/16  8        182.3   5.8       2       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/16  16       181.3   11.8      1       -12 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/16  32       182.6   23.9      1       -13 -17 25
+mu     ff_hot   held     +0%    0.90  400        6     1/16  64       181.3   47.8      1       -13 -17 25
+=====  =======  =======  =====  ====  =========  ====  ====  =======  ======  ========  ======  ==========

@@ -52,6 +52,10 @@ def bias_loop(raw):
     return bias_loop_figures(raw.vector("frequency"), raw.vector("tian_vdrv"), raw.vector("tian_vload"), raw.vector("tian_iprobe"))
 
 
+def sum_loop(raw):
+    return bias_loop_figures(raw.vector("frequency"), raw.vector("tian_vdrv"), raw.vector("tian_vload"), raw.vector("tian_iprobe"))
+
+
 def startup(raw):
     nodes = {name: real_vector(raw, name) for name in raw.names if name != "time"}
     return startup_figures(real_vector(raw, "time"), nodes)
@@ -78,7 +82,7 @@ def dac_step(raw):
     return settling_figures(steps)
 
 
-BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, startup, dac_static, dac, dac_step)}
+BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, sum_loop, startup, dac_static, dac, dac_step)}
 
 
 def raw_path(bench, given):

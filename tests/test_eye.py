@@ -76,6 +76,6 @@ def test_worst_picks_both_orders(worse):
 
 def test_short_record_fails():
     time, signal = rc_record(0.15, 20e-12)
-    keep = time < 0.6e-6
+    keep = time < 0.3e-6
     with pytest.raises(MeasureError, match="judged bits"):
         eye_opening(time[keep], signal[keep], +1)

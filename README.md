@@ -420,7 +420,7 @@ accepts an ASCII file cut inside its last number.
 | weight_error_pct | zero-weight output over the +300 mV output at 300 MHz, signed by its in-phase part |
 | thd_pct | harmonics 2 to 9 over the fundamental, 16 cycles from 40 ns, Akima resampling onto a uniform grid |
 | inl_pct | largest deviation of the signed gain from its least-squares line, over the larger end value of the line |
-| eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.5 us |
+| eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.2 us, over two PRBS7 periods |
 | pm_deg | 180 deg plus the phase of the return ratio at unit magnitude, from a Tian probe between vcm and vrg |
 | settle_us | last time after the 1 us ramp at which a watched node leaves 1% of its final value |
 | full_scale_mv, dnl_lsb, inl_lsb | the weight DAC's v(wp) - v(wn): the smaller magnitude of its two ends, and its largest DNL and INL against the line through the ends, one LSB being the span over 62 |
