@@ -31,17 +31,18 @@ from model.channel import UI  # noqa: E402
 DECK = ROOT / "benches" / "equalizer.sp"
 LOGIC = ("rtl/lms_logic.sv", "tb/lms_cosim.sv")
 
-# Hold sections' input common mode
-DATA_COMMON_MODE = 0.6
+# Hold sections' input common mode, as in the hold section's bench: the master's PMOS switches
+# keep 0.28 V of overdrive at the swing's low end at tt
+DATA_COMMON_MODE = 0.82
 
 # Clock source: first rising edge from 1 ns, its midpoint 25 ps later
 CLOCK_START = 1e-9
 CLOCK_MIDPOINT = CLOCK_START + 25e-12
 
 # From the clock source's edge to the first hold section's sampling instant, from the clock
-# buffer's delay at tt; the data's phase against the clock is set with it once and kept at
-# every corner
-SAMPLING_DELAY = 60e-12
+# buffer's delay at tt (75 ps in the clock buffer's bench); the data's phase against the clock is
+# set with it once and kept at every corner
+SAMPLING_DELAY = 75e-12
 
 # Bits of reset, of settling with the logic running, then one judged PRBS7 period
 RESET_BITS = 20

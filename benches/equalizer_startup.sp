@@ -16,7 +16,7 @@ Isum vdd iref_sum pwl(0 0 1u 20u)
 Ilevel vdd iref_level pwl(0 0 1u 20u)
 
 * Data at zero differential on the hold sections' input common mode
-Vdatacm datacm 0 pwl(0 0 1u 0.6)
+Vdatacm datacm 0 pwl(0 0 1u 0.82)
 Rdp datacm dinp 100
 Rdn datacm dinn 100
 

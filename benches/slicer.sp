@@ -100,36 +100,26 @@ if missing > 0
   quit 1
 end
 
-* Residue 700 ps after each sampling edge, the worse side
-let residue = 0
-let residue_diff = 0
-let edge = 1
-while edge < 6
-  let sample_time = 0.425e-9 + 0.8e-9*edge + 0.7e-9
-  set sample_time = "$&sample_time"
-  let pin_p = -1e30
-  let bare_p = -1e30
-  let pin_n = -1e30
-  let bare_n = -1e30
-  meas tran pin_p find v(inp) at=$sample_time
-  meas tran bare_p find v(replicap) at=$sample_time
-  meas tran pin_n find v(inn) at=$sample_time
-  meas tran bare_n find v(replican) at=$sample_time
-  if pin_p < -1e29 or bare_p < -1e29 or pin_n < -1e29 or bare_n < -1e29
-    echo "error: a residue measure did not run"
-    quit 1
-  end
-  if abs(pin_p - bare_p) > residue
-    let residue = abs(pin_p - bare_p)
-  end
-  if abs(pin_n - bare_n) > residue
-    let residue = abs(pin_n - bare_n)
-  end
-  if abs(pin_p - bare_p - pin_n + bare_n) > residue_diff
-    let residue_diff = abs(pin_p - bare_p - pin_n + bare_n)
-  end
-  let edge = edge + 1
+* Residue of the kick at the next sampling instant: the input has stood at -150 mV since 4.1 ns,
+* so at 5.2 ns the pin differs from the bare node only by what is left of the kick of the 4.4 ns
+* decision and of the reset at 4.8 ns (earlier edges follow a pattern change within 250 ps, where
+* the slicer's input capacitance alone delays the node by a few mV)
+let sample_time = 5.2e-9
+set sample_time = "$&sample_time"
+let pin_p = -1e30
+let bare_p = -1e30
+let pin_n = -1e30
+let bare_n = -1e30
+meas tran pin_p find v(inp) at=$sample_time
+meas tran bare_p find v(replicap) at=$sample_time
+meas tran pin_n find v(inn) at=$sample_time
+meas tran bare_n find v(replican) at=$sample_time
+if pin_p < -1e29 or bare_p < -1e29 or pin_n < -1e29 or bare_n < -1e29
+  echo "error: a residue measure did not run"
+  quit 1
 end
+let residue = max(abs(pin_p - bare_p), abs(pin_n - bare_n))
+let residue_diff = abs(pin_p - bare_p - pin_n + bare_n)
 
 * Delay of the later pin on each decision
 let delay_up_5 = max(q_up_5, qb_down_5) - 2.025e-9

@@ -25,11 +25,15 @@ Cpren pna 0 100f
 Cpostp ppb 0 100f
 Cpostn pnb 0 100f
 
-* Data and error slicer inputs
-Cdatap op 0 12f
-Cdatan on 0 12f
-Cerrorp op 0 12f
-Cerrorn on 0 12f
+* Data and error slicers on the node, the clock held low (the slicers in reset, their tails off
+* but for the always-on device) and the error slicer's references at vref
+Vck ck 0 0
+Xdata op on vref vref ck dq dqb vdd 0 slicer
+Xerror op on vref vref ck eq eqb vdd 0 slicer
+Cdq dq 0 5f
+Cdqb dqb 0 5f
+Ceq eq 0 5f
+Ceqb eqb 0 5f
 
 * Tian probe: series voltage source and shunt current source, no DC
 Vtian vbl vctl dc 0 ac 1

@@ -36,11 +36,15 @@ Ipren pna 0 dc 0 ac 0 180
 Inodep op 0 dc 0 ac 0
 Inoden on 0 dc 0 ac 0 180
 
-* Data and error slicer inputs
-Cdatap op 0 12f
-Cdatan on 0 12f
-Cerrorp op 0 12f
-Cerrorn on 0 12f
+* Data and error slicers on the node, the clock held low (the slicers in reset, their tails off
+* but for the always-on device) and the references at vref
+Vck ck 0 0
+Xdata op on vref vref ck dq dqb vdd 0 slicer
+Xerror op on vref vref ck eq eqb vdd 0 slicer
+Cdq dq 0 5f
+Cdqb dqb 0 5f
+Ceq eq 0 5f
+Ceqb eqb 0 5f
 
 .control
 set num_threads=1
@@ -164,7 +168,7 @@ if node_lf < -1e29 or node_pole_hz < -1e29
   quit 1
 end
 
-* Capacitance a side, the slicers' 24 fF included
+* Capacitance a side, both slicers included
 let node_ohm = node_lf
 let cap_ff = 1e15/(2*pi*node_pole_hz*node_ohm)
 echo "node_ohm = $&node_ohm"

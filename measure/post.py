@@ -15,7 +15,7 @@ from measure.eye import eye_figures
 from measure.inl import inl_figures
 from measure.loop import bias_loop_figures
 from measure.rawfile import read_raw
-from measure.settle import startup_figures
+from measure.settle import node_startup_figures, startup_figures
 from measure.thd import thd_figures
 
 
@@ -61,6 +61,10 @@ def startup(raw):
     return startup_figures(real_vector(raw, "time"), nodes)
 
 
+def equalizer_startup(raw):
+    return node_startup_figures(real_vector(raw, "time"), real_vector(raw, "mode"))
+
+
 def dac_static(raw):
     return transfer_figures(real_vector(raw, "code"), real_vector(raw, "output"), real_vector(raw, "mode"))
 
@@ -82,7 +86,7 @@ def dac_step(raw):
     return settling_figures(steps)
 
 
-BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, sum_loop, startup, dac_static, dac, dac_step)}
+BENCHES = {function.__name__: function for function in (ac, feedthrough, thd, inl, prbs, bias_loop, sum_loop, startup, equalizer_startup, dac_static, dac, dac_step)}
 
 
 def raw_path(bench, given):

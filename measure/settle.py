@@ -12,10 +12,11 @@ TOLERANCE = 0.01
 FINAL_SHARE = 0.02
 
 
-def settle_time(time, signal, ramp_end=RAMP_END, tolerance=TOLERANCE, final_share=FINAL_SHARE):
+def settle_time(time, signal, ramp_end=RAMP_END, tolerance=TOLERANCE, final_share=FINAL_SHARE, band=None):
     """Time after ramp_end from which signal stays within tolerance of its final value.
 
-    The final value is the time average over the last final_share of the record.
+    The final value is the time average over the last final_share of the record. A band given
+    in the signal's own unit takes the place of the relative tolerance.
     """
     time, signal = check_time(time, signal)
     if time[-1] <= ramp_end:
@@ -25,9 +26,12 @@ def settle_time(time, signal, ramp_end=RAMP_END, tolerance=TOLERANCE, final_shar
     if tail.sum() < 2:
         raise MeasureError("the last part of the record holds fewer than two points")
     final = np.trapezoid(signal[tail], time[tail]) / (time[tail][-1] - time[tail][0])
-    band = tolerance * abs(final)
-    if band == 0:
-        raise MeasureError("the final value is exactly zero, so a relative band has no width")
+    if band is None:
+        band = tolerance * abs(final)
+        if band == 0:
+            raise MeasureError("the final value is exactly zero, so a relative band has no width")
+    elif not band > 0:
+        raise MeasureError(f"the band {band!r} has no width")
 
     # Judge from the end of the ramp on, starting with the value there
     after = time > ramp_end
@@ -38,7 +42,7 @@ def settle_time(time, signal, ramp_end=RAMP_END, tolerance=TOLERANCE, final_shar
     if outside.size == 0:
         return 0.0
     last = outside[-1]
-    unsettled = MeasureError(f"the signal is outside {100 * tolerance:g}% of its final value within the last "
+    unsettled = MeasureError(f"the signal is outside {band:g} of its final value {final:g} within the last "
                              f"{100 * final_share:g}% of the record, so it has not settled")
     if last == judged.size - 1:
         raise unsettled
@@ -70,3 +74,14 @@ def startup_figures(time, nodes):
         except MeasureError as error:
             raise MeasureError(f"node {name}: {error}") from None
     return {"settle_us": max(figures.values()), **figures}
+
+
+# The summing node's common mode settles within 5 mV, judged from the start of the supply ramp
+NODE_BAND = 5e-3
+
+
+def node_startup_figures(time, mode, ramp_end=RAMP_END):
+    """settle_us: from the start of the supply ramp until the node's common mode stays within 5 mV
+    of its final value; a node already inside the band at the ramp's end counts the ramp itself."""
+    return {"settle_us": 1e6 * (ramp_end + settle_time(time, mode, ramp_end, band=NODE_BAND)),
+            "final_mode_v": float(np.interp(time[-1], time, mode))}

@@ -10,8 +10,8 @@ LOGIC = LmsSettings(bits=6, fraction=3, divider_log2=5, level_bits=6, level_frac
 
 # Hold sections: the chosen form, each with at least this gain and its held steps settled to 1%
 # within this time
-HOLD_GAIN = 0.90
-HOLD_SETTLE = 400e-12
+HOLD_GAIN = 0.85
+HOLD_SETTLE = 700e-12
 
 # All-pass sections, for comparison: each within this share of one UI, and this bandwidth after two
 DELAY_TOLERANCE = 0.15

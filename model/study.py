@@ -27,7 +27,7 @@ AIM_MV = 110
 
 FORMS = ("held", "allpass")
 GAINS = (0.8, 0.85, 0.9, 0.95, 1.0)
-SETTLES_PS = (200, 300, 400, 500, 600)
+SETTLES_PS = (200, 300, 400, 500, 600, 700)
 DELAY_ERRORS = (-0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 IDEAL_BANDWIDTH_GHZ = 2.0
 DAC_BITS = (5, 6, 7, 8)
@@ -161,7 +161,10 @@ def write(records, models, weights, commit):
         ["DAC settling to half an LSB", f"within {period_ns:.1f} ns"],
     ])
     lines += [f"At the edge of these budgets the worst adapted eye over the five corners is {worst:.1f} mV "
-              f"({'at least' if worst >= AIM_MV else 'under'} the {AIM_MV} mV aim).", ""]
+              f"({'at least' if worst >= AIM_MV else 'under'} the {AIM_MV} mV aim).",
+              "The section's gain and settling budgets are the grid point nearest the first-cut hold section's",
+              "figures at tt (the hold bench's gain and 1% settling, the next section's kick included) at which",
+              "the aim still holds at every corner.", ""]
     rows = [[corner, f"{1e3 * weights[corner]:.1f}",
              f"{records[('grid', corner, 'held', gain, settle, 1)]['eye']:.1f}",
              " ".join(str(code) for code in records[("grid", corner, "held", gain, settle, 1)]["codes"])]

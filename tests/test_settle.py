@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.settle import settle_time, startup_figures
+from measure.settle import node_startup_figures, settle_time, startup_figures
 
 RAMP_END = 1e-6
 
@@ -80,3 +80,19 @@ def test_record_ending_in_the_ramp_fails():
     time = np.linspace(0, 0.9e-6, 100)
     with pytest.raises(MeasureError, match="before the supply ramp ends"):
         settle_time(time, time)
+
+
+def test_node_startup_band_is_absolute_and_counts_the_ramp():
+    # The common mode reaches 0.35 V as 0.1 V exp(-t/0.5 us) after the ramp: 5 mV at 0.5 ln 20 us
+    time = np.linspace(0, 10e-6, 20001)
+    mode = 0.35 - 0.1 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.5e-6)
+    figures = node_startup_figures(time, mode)
+    assert figures["settle_us"] == pytest.approx(1 + 0.5 * np.log(20), abs=2e-3)
+    assert figures["final_mode_v"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_node_startup_that_never_settles_fails():
+    time = np.linspace(0, 10e-6, 20001)
+    mode = 0.35 + 0.02 * np.sin(2 * np.pi * time / 1e-6)
+    with pytest.raises(MeasureError):
+        node_startup_figures(time, mode)

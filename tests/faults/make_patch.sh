@@ -117,3 +117,21 @@ cmp -s "$work/a/layout/weight_dac.py" "$work/b/layout/weight_dac.py" && { echo "
   diff_tree cells/weight_dac.spice layout/weight_dac.py
 } > tests/faults/dac_sign_switches_swapped.patch
 echo "wrote tests/faults/dac_sign_switches_swapped.patch"
+
+# A hold section's master switches gated by the wrong clock phase
+rm -rf "$work/a" "$work/b"
+mkdir -p "$work/a/cells" "$work/b/cells"
+cp cells/hold_section.spice "$work/a/cells/"
+sed -e 's/^\(XMS[PN] in[pn]\) ck /\1 ckb /' \
+    -e 's/^\(XMD[PN] hold1[pn]\) ckb /\1 ck /' cells/hold_section.spice > "$work/b/cells/hold_section.spice"
+[ "$(diff "$work/a/cells/hold_section.spice" "$work/b/cells/hold_section.spice" | grep -c '^>')" = 4 ] || { echo "error: the hold section edit did not match its four switches" >&2; exit 1; }
+{
+  echo "Deliberate test bug: the hold section's master switches take ckb and their dummies ck, the two"
+  echo "clock phases swapped, so the master tracks while ck is high together with the slave and the"
+  echo "section passes its input straight through for half of each period instead of holding it."
+  echo "signoff applies it to a copy of the project; the product netlist is never changed."
+  echo "Written by tests/faults/make_patch.sh."
+  echo
+  diff_tree cells/hold_section.spice
+} > tests/faults/hold_clock_phases_swapped.patch
+echo "wrote tests/faults/hold_clock_phases_swapped.patch"
