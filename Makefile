@@ -66,15 +66,21 @@ prbs: bench-prbs
 test: deps
 	python3 -m pytest -q tests
 
-# Run the tap's configuration, the longest, beside the others and print its log whole at the end
-LONGEST := signoff/tap.toml
+# Run the two longest configurations, the tap's and the equalizer's, beside the others, and print
+# their logs whole at the end; every configuration prints the time that it took
+LONGEST := signoff/tap.toml signoff/ffe.toml
 signoff: deps layout
 	@mkdir -p build/logs
-	@status=0; \
-	signoff run $(LONGEST) > build/logs/$(notdir $(LONGEST)).log 2>&1 & longest=$$!; \
-	for config in $(filter-out $(LONGEST),$(CONFIGS)); do signoff run $$config || status=1; done; \
-	wait $$longest || status=1; \
-	cat build/logs/$(notdir $(LONGEST)).log; \
+	@status=0; pids=""; \
+	for config in $(LONGEST); do \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$(basename $$config).log 2>&1; code=$$?; \
+	    echo "$$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$(basename $$config).log; exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for config in $(filter-out $(LONGEST),$(CONFIGS)); do \
+	  start=$$(date +%s); signoff run $$config || status=1; echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(LONGEST); do cat build/logs/$$(basename $$config).log; done; \
 	exit $$status
 
 check: test rules signoff

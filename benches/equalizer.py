@@ -49,8 +49,8 @@ RESET_BITS = 20
 SETTLE_BITS = 30
 JUDGED_BITS = PERIOD
 
-# Time step, chosen by halving it at tt
-TIME_STEP = 10e-12
+# Time step, chosen by halving it at tt (what the halving changed is in benches/equalizer.sp)
+TIME_STEP = 20e-12
 
 
 def progress(message):

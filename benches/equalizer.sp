@@ -35,6 +35,16 @@ Xdut dinp dinn clk_in ck d e
 + iref_dac_pre iref_dac_main iref_dac_post iref_sum iref_level
 + op on vdd 0 equalizer
 
+* The slaves of the hold sections hold while ck is low, as it is at the operating point, so their
+* hold nodes have no DC path and the operating point would leave them at 0.73 V, where only leakage
+* puts them. The first high phase of ck would then drop every section's output by 0.34 V, a step
+* that the taps' 1 pF coupling capacitors carry to their gates and hold for the 250 ns of the
+* input network, which starves the taps: a first run lost the node's common mode to 0.12 V. The
+* hold nodes therefore start at the 0.30 V that the slave holds in the hold bench at tt.
+.ic v(xdut.xhold0.hold2p)=0.30 v(xdut.xhold0.hold2n)=0.30
+.ic v(xdut.xhold1.hold2p)=0.30 v(xdut.xhold1.hold2n)=0.30
+.ic v(xdut.xhold2.hold2p)=0.30 v(xdut.xhold2.hold2n)=0.30
+
 * Logic input pins
 Cd d 0 5f
 Ce e 0 5f
@@ -46,7 +56,9 @@ Vreset reset_src 0 PWL(0 0 {reset_release} 0 {reset_release + 50p} {vdd})
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model slicer_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=410p fall_delay=410p)
 .model code_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p)
-.model lms_logic_model d_cosim simulation="ivlng" sim_args=["lms_cosim.vvp"]
+* d_cosim's own output delay is 1 ns unless set, which moved every captured decision a bit
+* later; 100 ps stands in for the routed flops' clock-to-output
+.model lms_logic_model d_cosim simulation="ivlng" sim_args=["lms_cosim.vvp"] delay=100p
 aclock [ck reset_src] [clk_digital reset_digital] clock_bridge
 aslicers [d e] [d_digital e_digital] slicer_bridge
 alogic [clk_digital reset_digital d_digital e_digital]
@@ -77,12 +89,21 @@ Rpre2 spre2 pre2 1k
 Rpre1 spre1 pre1 1k
 Rpre0 spre0 pre0 1k
 
-.option method=gear reltol=1e-4
+* reltol 1e-3 and KLU, where the project's other benches take 1e-4: the whole equalizer ran
+* without a step failure at tt, and 1e-4 took 1.5 times as long for the same circuit
+.option method=gear reltol=1e-3 klu
 .control
 set num_threads=1
+* XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is in it, which cut
+* every step of the analog part by about 1.2 times; the bridges' events are breakpoints anyway
+set xtrtol=7
 save op on ck d captured_v vdd#branch
 + slev5 slev4 slev3 slev2 slev1 slev0 spost5 spost4 spost3 spost2 spost1 spost0
 + spre5 spre4 spre3 spre2 spre1 spre0
+* Time step 20 ps, chosen by halving it once at tt (runs of this deck on the schematic blocks and
+* drawn taps and DACs): at 10 ps the eye was 147.71 mV against 147.45 mV, the node's common mode
+* 0.35388 V against 0.35386 V, the captured decisions the same bit for bit and the CPU time 1145 s
+* against 1000 s, so 20 ps is kept
 tran $&time_step $&stop_time 0 $&time_step
 let node = v(op) - v(on)
 let mode = (v(op) + v(on))/2

@@ -20,7 +20,10 @@ Vdatacm datacm 0 pwl(0 0 1u 0.82)
 Rdp datacm dinp 100
 Rdn datacm dinn 100
 
-* Bit clock held low through its 50 ohm source, so that the run can take long steps
+* Bit clock held low through its 50 ohm source, so that the run can take long steps. With ck low
+* the slaves of the hold sections hold, and their nodes drift with leakage to about 0.73 V, which
+* puts the sections' outputs near 1.16 V instead of 0.82 V; the taps' inputs are AC-coupled, so
+* the node's common mode settles to the same value as with the clock running
 Rclk clk_in 0 50
 
 * Codes of the logic in reset: the model's start codes at tt, pre -12 (110100),

@@ -424,3 +424,59 @@ yet and stands in ``signoff/pending``.
        aim (104.2 mV worst), so the budget is 15% and 1.25 GHz (116.7 mV worst).
      - doc/equalizer_budget.rst (``make study``); ``adapted_eye`` with the delay sections at the
        edge of that budget, both forms and both signs of the error.
+   * - E6
+     - A continuous pre tap beside held main and post taps cannot be lined up: a master-slave
+       section's output holds x(n) from just after its sampling edge until the next, while a
+       continuous pre tap reaches x(n+1) only at that next edge, so no sampling phase catches
+       all three products settled. The model had hidden it by centring each held value half a
+       UI later than a section can.
+     - blocking
+     - All three taps take held data from three sections that step on the same edge, so the
+       taps hold x(n+1), x(n) and x(n-1) together. The model takes exactly that form
+       (``model/delay.py``, ``model/adaptive.py``) and the study was rerun before any
+       transistor.
+     - doc/equalizer_budget.rst (``make study``); ``tests/test_adaptive.py`` (the three held
+       taps on one edge); ``equalizer_function_tt`` and ``equalizer_decisions`` on transistors
+       in the ``equalizer`` bench.
+   * - E7
+     - A source follower in the shared substrate keeps at most about 0.90 of its input near
+       0.35 V, so a plain section keeps about 0.88 and the main tap behind two sections sees
+       about 0.77 of its data.
+     - serious
+     - The section's NMOS followers sit in their own isolated well with the body on the source,
+       and a small cross-coupled pair restores the rest; the section's gain is a row at every
+       corner and its budget (at least 0.85, with 700 ps of settling) comes from the rerun
+       study, which carries it into ``adapted_eye``.
+     - ``hold_gain`` on the ``hold`` bench; ``adapted_eye`` at the edge of the section budget;
+       ``equalizer_function`` on transistors.
+   * - E8
+     - A bleed that removes only the side taps' DC leaves the node carrying the main tap's
+       current on 490 ohm as the released tap does, which puts the node outside 0.30 to 0.40 V
+       at ss_cold and ff_hot and the error slicer's two pairs apart.
+     - serious
+     - A common-mode loop in sum_load trims the bleed to vref, which the level DAC's divider
+       sets at the middle of refp and refn; the loop is broken at its one feedback point
+       (vctl to vbl, wired in the parent) for its phase margin.
+     - ``equalizer_common_mode_stability`` (``sum_loop`` bench, both slicers on the node);
+       ``node_common_mode_low`` and ``_high`` on the ``sum_node`` bench; the node's common mode
+       printed by the ``equalizer`` bench.
+   * - E9
+     - The flow times d and e as arriving 0.10 to 0.40 ns after the logic's clock, and a slicer
+       asked only for a decision before the next capture edge could arrive later than that
+       without the equalizer bench seeing it, because the bridges delayed clock and data alike.
+     - serious
+     - The slicer's rows are its clock-to-pin delay within 0.10 to 0.40 ns with 5 mV and with
+       150 mV at its input, and the d and e bridges of the ``equalizer`` bench carry 0.40 ns
+       more than the clock's, so a late slicer moves the captured decisions a bit and fails.
+     - ``slicer_delay`` and ``slicer_delay_full`` on the ``slicer`` bench; ``equalizer_decisions``;
+       ``tests/test_equalizer.py`` (a decision one edge late is counted).
+   * - E10
+     - The whole equalizer has about seven times the devices of the tap's eye bench, and a
+       100-bit run-in moved the codes by at most 1.5 LSB, so a long run bought nothing and
+       could not fit CI.
+     - serious
+     - 20 bits of reset, 30 to settle and one judged PRBS7 period of 127 bits, start codes from
+       the model at the same corner, the time step chosen by halving it at tt, and the bench's
+       CPU time printed.
+     - the ``equalizer`` bench's ``cpu_s`` and ``time_step_ps``; the time of each configuration
+       printed by ``make signoff`` in ``.ci/run``.

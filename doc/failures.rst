@@ -274,3 +274,78 @@ first cut of ``measure/dac.py`` refused such a transfer as unreadable, so every 
 ended in an error and signoff could not count the fault as caught. The measurement now takes the
 LSB from the size of the span and refuses only a span of zero, so the faulty DAC prints its
 figures and fails dac_monotonic with one step against the code at every corner.
+
+Summing node's common-mode loop could not be opened
+---------------------------------------------------
+The first summing load drove the bleed gates from its loop amplifier inside the cell, so no
+probe at the cell's pins could break the loop and the phase margin could not be measured. The
+amplifier's output vctl and the bleed gates vbl are now two pins that the parent wires
+together, and the loop bench breaks the wire with a Tian probe (83.0 degrees at tt, schematic,
+sum_loop bench).
+
+Side mirror peaked
+------------------
+With the released mirror's 290 ohm split-gate resistor, the 1:3 side mirror's input node, which
+carries only a third of the main mirror's gate area, peaked by 2 dB near 3 GHz. The resistor of
+the side mirror is 170 ohm, which leaves no peaking and the pp pole at 3.16 GHz (sum_node bench,
+tt).
+
+Bleed loaded the summing node
+-----------------------------
+The bleed's NMOS drains sit on the summing node, and without degeneration their output
+resistance of about 2 kohm stood in parallel with the 490 ohm pair and took about a fifth of the
+main tap's gain. A 150 ohm rppd in each bleed source, 70 mV of degeneration, lifts the output
+resistance to about 7 kohm.
+
+Side share short of a third
+---------------------------
+The first side mirror, the main mirror's output device divided by three, gave 0.329 of the main
+mirror's gain, because its input device ran at a higher current density and a lower gm/ID. The
+side mirror's output device is widened to 4.39 um, which gives 0.333.
+
+Bench figures lost between analyses
+-----------------------------------
+The first summing-node bench read its operating-point figures after its AC analysis had run.
+ngspice makes each analysis the current plot, so the figures named vectors that no longer held
+the operating point. Every figure is now printed right after the analysis that makes it.
+
+Hold section settles late
+-------------------------
+The hold section's held output settles to 1% of a 300 mV step 673 ps after the clock edge (hold
+bench, tt, schematic), against the 400 ps first planned. Two things hold it up: while the
+slave tracks, its 30 fF hold capacitor and the output follower's gate share charge with the
+master's buffer output, which then recovers through a follower at a gm/ID near 6; and when ck
+falls the next section's master connects its 20 fF, still at the previous value, to the output,
+a kick of 12% of the step that the output follower takes about 270 ps to remove. A master
+follower twice as wide settled in 679 ps, a third more output follower current in 654 ps for
+0.35 mW more, and both in 655 ps, so neither was kept. The budget study was extended to 700 ps
+and keeps the 110 mV aim there at a section gain of 0.85, which the section meets with 0.898.
+
+Slicer kickback read on a moving node
+-------------------------------------
+The first slicer bench read the kick left on the node 700 ps after each sampling edge, only
+225 ps after the input pattern had stepped. The node with the slicer on it and the bare replica
+node then differed by the RC delay of the slicer's own input capacitance, 7 mV, which is no
+kick at all. The residue is now read at the sampling edge after a decision on an input that has
+stood still for 1.1 ns: 0.47 mV differential.
+
+Equalizer node lost its common mode at the start of the run
+-----------------------------------------------------------
+The first whole-equalizer run at tt judged an eye of -2.4 mV with 64 decision errors, and the
+node's common mode sat at 0.12 V over the judged bits. At the operating point ck is low, so the
+slaves of the hold sections hold, and their nodes, with no DC path, settled where leakage put
+them (0.73 V), which put every section's output at 1.16 V. The first high phase of ck took the
+outputs to their running 0.82 V, and the taps' 1 pF coupling capacitors carried that 0.34 V step
+to the triode gates, where the 250 ns of the input network held it: the taps' current collapsed
+and the node fell to about 0 V, recovering by only 0.15 V over the run. The bench now starts the
+slave hold nodes at the 0.30 V they hold in the hold bench at tt. The circuit itself does the
+same when its clock starts after its supply, which stands in signoff/pending.
+
+Every decision a bit late
+-------------------------
+The first whole-equalizer run with its node in order judged 147.4 mV of eye and 64 decision
+errors of 127. The data slicer's output followed the sign of the node at every edge, and the
+decisions that the logic brought out matched the sent bits exactly, one edge later than the
+logic captures them: d_cosim holds its outputs back by 1 ns unless its delay is set, so the
+captured decision of edge k+1 showed only after edge k+2. The model of the logic now has 100 ps
+of output delay, a stand-in for the routed flops' clock-to-output.

@@ -218,17 +218,39 @@ which takes the data, the fibre and the taps in their periodic steady state over
 
 ## Adaptive equalizer
 
-The tap is one of three in a feed-forward equalizer. The pre tap takes the received data directly
-and the main and post taps take it through one and two delay sections of one UI. The three
-products are summed on one 490 ohm pair, where a data slicer (at 0) and an error slicer (at
-+dLev) sample the sum at the bit clock, and sign-sign LMS logic steps the weight DACs of the pre
-and post taps and the dLev DAC. The main tap holds a fixed full positive code. The model, the logic
-and the weight DAC are built so far; the delay sections, the load-free mirrors with the summing
-load and the slicers are open items in `signoff/pending`, and `signoff/ffe.toml` signs off what
-is built.
+The tap is one of three in a feed-forward equalizer. Three hold sections in cascade step on the
+same edge of the bit clock, so the pre, main and post taps hold x(n+1), x(n) and x(n-1) together.
+The three products are summed on one 490 ohm pair through load-free output mirrors (1:1 for the
+main tap, 1:3 for the side taps), where a data slicer (at 0) and an error slicer (at +dLev) sample
+the sum on the next edge, and sign-sign LMS logic steps the weight DACs of the pre and post taps
+and the dLev DAC. The main tap's DAC has its code tied to +31. Every block is built: the model,
+the logic and the weight DAC, and the hold sections, clock buffer, output mirrors, summing load,
+slicers and level DAC as first-cut schematics at tt, which the `equalizer` bench runs as one
+circuit with the logic live in ngspice's d_cosim. `signoff/ffe.toml` signs it off.
 
-`model/adaptive.py` is the equalizer as equations: the fibre, the two delay sections of
-`model/delay.py` (all-pass or sampled, with a delay error and a bandwidth), the three tap models
+```
+ clk_in --> clock_buffer --> ck, ckb to the hold sections and both slicers; ck to the logic
+ din --> hold_section 0 --+--> tap pre  (tap_input, tap_core, tap_bias) --> mirror_side 1:3 --+
+                          +--> hold_section 1 --+--> tap main --> mirror_main 1:1 -----------+--> op, on --+--> slicer, ref 0     --> d
+                                                +--> hold_section 2 --> tap post --> mirror_side 1:3 --+      +--> slicer, ref +dLev --> e
+ sum_load: 490 ohm rppd pair, a bleed trimmed by a common-mode loop to vref (level_dac's divider)
+ weight_dac (pre), weight_dac (post), weight_dac (main, code +31), level_dac (dLev) <-- lms_logic <-- d, e
+```
+
+| Cell | Ports | Contents |
+|---|---|---|
+| equalizer (top) | dinp dinn clk_in ck d e pre5..pre0 post5..post0 lev5..lev0, an iref for each block, op on vdd vss | wires the blocks below with three released taps and three weight DACs |
+| hold_section | inp inn ck ckb iref outp outn vdd vss | master PMOS switch and 20 fF, NMOS follower with its body on its source and a cross-coupled gain restore, slave NMOS switch and 30 fF, PMOS follower with a gain restore; tracks while ckb is high, then while ck is high, so the output steps just after each rising edge of ck |
+| clock_buffer | clk_in ck ckb vdd vss | two inverters for ck, a pass gate and an inverter for ckb, and a cross-coupled pair that pulls their crossings together |
+| mirror_main | pp pn op on vdd vss | the released tap_mirror's split-gate PMOS 1:1 without its rppd pair |
+| mirror_side | pp pn op on vdd vss | the same mirror at 1:3, with a 170 ohm split resistor |
+| sum_load | op on iref vref vctl vbl vdd vss | the node's only 490 ohm rppd pair, a degenerated NMOS bleed on each side, a 100 kohm common-mode sense and a PMOS-input amplifier to vref; the parent wires vctl to vbl, where the loop bench breaks it |
+| slicer | inp inn refp refn ck q qb vdd vss | PMOS-input StrongARM latch with a crossed reference pair, so the threshold is refp - refn, and an SR output stage with keepers that holds the decision for the UI |
+| level_dac | code5..code0 iref vref refp refn vdd vss | 6-bit binary PMOS units of 0.625 uA steered into a 4 kohm pair over a 2.44 kohm common leg, 4 mV a code at 0.35 V, with vref from a divider between refp and refn |
+
+`model/adaptive.py` is the equalizer as equations: the fibre, the three held sections of
+`model/delay.py` on one clock edge (each with its gain and its one-pole settling; the all-pass
+form with a delay error is kept for comparison), the three tap models
 with 1:1 and 1:3 output mirrors into one node, the DAC quantisation with symmetric ends, the
 slicers and the update rule of `model/lms.py`:
 
@@ -238,8 +260,9 @@ slicers and the update rule of `model/lms.py`:
 The `adapt` bench (`python3 -m model.adapt`) builds each corner's tap model from block runs on the
 extracted leaf cells, with the mirror's outputs loaded by the equalizer's node (155 fF a side
 beside the mirror's own drains, within the node's 200 fF), adapts from reset over 2 x 10^5 bits
-of PRBS7 through 350 m of OM1 with both delay forms at both edges of their budget, and prints the
-worst vertical eye over the last 10^4 bits. `make study` runs the budget study outside CI and
+of PRBS7 through 350 m of OM1 with the held sections at the edge of their budget, and prints the
+vertical eye over the last 10^4 bits (the all-pass form at both edges of its delay tolerance is
+printed beside it, not judged). `make study` runs the budget study outside CI and
 writes doc/equalizer_budget.rst and doc/equalizer_adaptation.png.
 
 | Budget (doc/equalizer_budget.rst) | Value |
@@ -247,7 +270,7 @@ writes doc/equalizer_budget.rst and doc/equalizer_adaptation.png.
 | Weight DAC | 6 bits, codes -31 to +31, settles to half an LSB within 25.6 ns |
 | dLev DAC | 6 bits of 4 mV, start code 0 |
 | mu, update rate | 1/8 LSB a step, one update every 32 bits |
-| Delay section | 1 UI within 15%, at least 1.25 GHz after two sections |
+| Hold section | held form, three sections on one edge; gain at least 0.85, each held step settled to 1% within 700 ps |
 
 `rtl/lms_logic.sv` is the logic in SystemVerilog. A two-flop reset release, a capture shift
 register on the bit clock with no logic between its flops, a Johnson divider on the falling edge
@@ -257,7 +280,7 @@ rising edge and the saturating accumulators on its falling edge.
 | Port | Direction | Meaning |
 |---|---|---|
 | clk | in | bit clock, 1.25 GHz |
-| rst_n | in | active-low reset; codes go to pre = post = 0 and dLev = 0 |
+| rst_n | in | active-low reset; codes go to the start codes, parameters PRE_START, POST_START and LEVEL_START (0 by default) |
 | d | in | data decision, 1 for +1 |
 | e | in | error sign, 1 where the sample lies above +dLev |
 | code_pre, code_post | out | signed 6-bit DAC codes |
@@ -343,8 +366,8 @@ common mode to 0.504 V, under the project's own 300 mV and 0.55 V. Both stand in
 
 ![Weight DAC driving a released tap](doc/datasheet/weight_dac.png)
 
-The model still takes the weight at full code as 300 mV at every corner, while the DAC gives
-338 to 409 mV, so the model's main tap is a little weaker than the circuit's.
+The model takes the weight at full code from the weight DAC's own block run at each corner
+(`benches/model/dac_full.sp`, run inside the `adapt` bench).
 
 ![Adaptation from reset](doc/equalizer_adaptation.png)
 
@@ -434,10 +457,9 @@ models were checked to give kT/C thermal noise in `.noise`.
 
 `signoff/pending` lists every row and part that is not done, with its reason, and CI prints it.
 At this commit those are the data common-mode row at the corners and at the crossings, the weight
-DAC's full scale and common mode at two crossings, and the parts of the adaptive three-tap equalizer that are not built yet: the delay sections, the
-load-free mirrors with the summing load, and the slicers with the dLev DAC. Their rows are not in
-`signoff/ffe.limits.toml` yet, so the run of `signoff/ffe.toml` ends with `SIGNOFF PASS` on what
-is built: the logic, the adapted eye of the model and the weight DAC driving a released tap.
+DAC's full scale and common mode at two crossings, the summing node's capacitance, the equalizer
+rows that the first-cut blocks miss at the corners other than tt (each with its figure), the
+layout of the new blocks, which are schematics, and their runs at the crossings.
 
 One test case fails and stays in as a listed miss that does not fail CI (pytest xfail, strict):
 `tests/test_model.py::test_link_eye_widens` claims that equalization widens the eye, and on the
