@@ -272,6 +272,39 @@ writes doc/equalizer_budget.rst and doc/equalizer_adaptation.png.
 | mu, update rate | 1/8 LSB a step, one update every 32 bits |
 | Hold section | held form, three sections on one edge; gain at least 0.85, each held step settled to 1% within 700 ps |
 
+### The equalizer on transistors
+
+`benches/equalizer.py` is the whole-equalizer bench. It runs the model at its corner for the
+logic's start codes (the held sections at the edge of their budget, the DAC's full scale from its
+own block run), writes 300 mVpp of PRBS7 through 350 m of OM1 as a piecewise-linear source
+(`benches/gen_fibre.py`, from `model/channel.py`) through 100 ohm a side, and the bit clock
+through 50 ohm with 50 ps edges, and runs `benches/equalizer.sp` through the corner's header and
+netlist with the logic (`rtl/lms_logic.sv` inside `tb/lms_cosim.sv`) compiled by Icarus and live
+in d_cosim. adc_bridge and dac_bridge carry explicit delays and 50 ps edges, and the d and e
+bridges 0.40 ns more than the clock's, the flow's latest input delay. 20 bits of reset, 30 to
+settle and one judged PRBS7 period of 127 bits with the logic running; 20 ps steps, chosen by
+halving once at tt (the deck says what 10 ps changed). It prints the node's eye at the data
+slicer's sampling instant, the decision errors of the captured decisions against the sent bits,
+the codes' range, the node's common mode, the power and its CPU time.
+
+| Figure at tt | Value | Source and run |
+|---|---|---|
+| eye at the data slicer's sampling instant (equalizer_function_tt, >= 120 mV) | 147.5 mV | schematic blocks with the drawn taps and weight DACs extracted, `signoff sim signoff/ffe.toml equalizer --corner tt` on 7f3ad67 |
+| decision errors over the judged PRBS7 period (equalizer_decisions, 0) | 0 | same run |
+| node common mode over the judged bits | 0.354 V | same run |
+| power, logic excluded (at most 20 mW) | 17.2 mW | same run |
+| start codes from the model: pre, post, dLev | -12, -23, 20 | model at tt inside the same run, 139.7 mV of modelled eye |
+| CPU time of the transistor run | 1004 s | same run |
+
+![Whole equalizer at tt](doc/equalizer_eye.png)
+
+The plot above is from the same run (`python3 benches/equalizer_plot.py RUN_FOLDER
+doc/equalizer_eye.png`): the node over the judged bits folded on the rising edge of ck, with the
+samples at the edge, and the codes. Over 127 bits the logic makes four updates of 1/8 LSB, so the
+codes stay at their start values. The block benches, each with its next stage as its load, print
+the block rows of the plan; their figures at every corner are in the run of `.ci/run` named under
+Results of the equalizer blocks below.
+
 `rtl/lms_logic.sv` is the logic in SystemVerilog. A two-flop reset release, a capture shift
 register on the bit clock with no logic between its flops, a Johnson divider on the falling edge
 that gives the update clock, a snapshot of d(n+1), d(n), d(n-1) and e(n) on the update clock's
