@@ -300,7 +300,7 @@ the codes' range, the node's common mode, the power and its CPU time.
 
 The plot above is from the same run (`python3 benches/equalizer_plot.py RUN_FOLDER
 doc/equalizer_eye.png`): the node over the judged bits folded on the rising edge of ck, with the
-samples at the edge, and the codes. Over 127 bits the logic makes four updates of 1/8 LSB, so the
+samples at the edge, and the codes. Over the 157 bits that it runs the logic makes about five updates of 1/8 LSB, so the
 codes stay at their start values. The block benches, each with its next stage as its load, print
 the block rows of the plan; their figures at every corner are in the run of `.ci/run` named under
 Results of the equalizer blocks below.
