@@ -445,12 +445,12 @@ checks that the generated decks are current, builds the tables and runs `make ch
 
 | Path | Contents |
 |---|---|
-| cells/ | the four leaf cells, the top cell and the weight DAC, hand-written SPICE |
-| benches/ | one ngspice deck a bench, the testbench harnesses `tap_dut.inc` and `dac_dut.inc`, and the deck generators |
+| cells/ | the four leaf cells, the top cell, the weight DAC, the equalizer's blocks (hold section, clock buffer, output mirrors, summing load, slicer, level DAC) and its top netlist, hand-written SPICE |
+| benches/ | one ngspice deck a bench, the testbench harnesses `tap_dut.inc` and `dac_dut.inc`, the deck generators, the whole-equalizer bench with its fibre source writer and its plot |
 | measure/ | the measurement code that the benches run as post scripts |
 | model/ | the behavioural model, its parameters from block runs, the model bench, the fibre, the equalizer, the adaptive equalizer with its delay sections and LMS rule, the adapt bench, the budgets and their study |
 | rtl/ | the sign-sign LMS logic in SystemVerilog |
-| tb/ | its self-checking Icarus testbench and the `lms_bench` runner |
+| tb/ | its self-checking Icarus testbench, the `lms_bench` runner and the d_cosim wrapper of the equalizer bench |
 | flow/ | the stock OpenROAD flow's configuration, constraints and scripts for the logic, and the `lms_flow` bench |
 | datasheet/ | the scripts of `make datasheet` and the configuration of the published-form bench |
 | sizing/ | the gm/ID sweep, the table lookup and the sizing script |
@@ -482,6 +482,10 @@ accepts an ASCII file cut inside its last number.
 | full_scale_mv, dnl_lsb, inl_lsb | the weight DAC's v(wp) - v(wn): the smaller magnitude of its two ends, and its largest DNL and INL against the line through the ends, one LSB being the span over 62 |
 | gain_vv, nonmonotonic_steps (dac) | the tap's signed 10 MHz gain at codes +31 and -31, the smaller magnitude, and the number of the 62 code steps over which the signed gain falls |
 | settle_ns (dac_step) | the longest time from a code edge (the drivers' mid-swing) until v(wp) - v(wn) stays within half an LSB of its static value at the new code |
+| eye_mv (equalizer) | min over the judged bits sent as 1 minus max over those sent as 0 of the node's differential voltage at the rising edges of ck, the latency of the node against the sent bits taken where they correlate best (`measure/equalizer.py`) |
+| decision_errors | the logic's captured decisions, read half a UI after each edge, that differ from the sent bits, judged at exactly one edge after the node's sample |
+| settle_us (equalizer_startup) | time from the start of the 1 us supply ramp until the node's common mode stays within 5 mV of its mean over the last 2% of the 10 us record |
+| pm_deg (sum_loop) | as the bias loop's, from a Tian probe between the loop amplifier's output vctl and the bleed gates vbl |
 
 The noise row is integrated by ngspice's `.noise` from 10 kHz to 1 GHz; the kit's rppd and rhigh
 models were checked to give kT/C thermal noise in `.noise`.
