@@ -90,8 +90,10 @@ Rpre1 spre1 pre1 1k
 Rpre0 spre0 pre0 1k
 
 * reltol 1e-3 and KLU, where the project's other benches take 1e-4: the whole equalizer ran
-* without a step failure at tt, and 1e-4 took 1.5 times as long for the same circuit
-.option method=gear reltol=1e-3 klu
+* without a step failure at tt, and 1e-4 took 1.5 times as long for the same circuit; bypass
+* skips the evaluation of a device whose terminals have not moved, which took a fifth off the
+* time of a 12 ns run
+.option method=gear reltol=1e-3 klu bypass=1
 .control
 set num_threads=1
 * XSPICE lowers trtol from 7 to 1 for the whole circuit once any A device is in it, which cut

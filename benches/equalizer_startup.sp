@@ -60,7 +60,9 @@ Ce e 0 5f
 .control
 set num_threads=1
 save op on
-tran 2n 10u 0 2n uic
+* 6 us record, 1 us past the row's 5 us so that a settling up to 5 us is still judged against
+* the mean of the last 2%; 5 ns steps: 10 us at 2 ns gave 1.0328 us at tt and this 1.0331 us
+tran 5n 6u 0 5n uic
 let mode = (v(op) + v(on))/2
 write equalizer_startup.raw mode
 .endc

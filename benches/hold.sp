@@ -44,7 +44,9 @@ save in0p in0n out0p out0n out1p out1n out2p out2n x0.midp x0.midn ck vdd0 i(vdd
 save @n.x0.xmsp.nsg13_lv_pmos[vth] @n.x0.xmsn.nsg13_lv_pmos[vth]
 save @n.x0.xmtp.nsg13_lv_nmos[vth] @n.x0.xmtn.nsg13_lv_nmos[vth]
 echo "hold: transient of 21 UI"
-tran 5p 17.2n
+* 10 ps steps, chosen by halving at tt: at 5 ps the gain was 0.90140 against 0.90144, the held
+* error 0.862 against 0.858% and the settling 677.4 against 677.2 ps
+tran 10p 17.2n
 
 let vin = v(in0p) - v(in0n)
 let vout0 = v(out0p) - v(out0n)

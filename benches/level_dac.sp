@@ -96,7 +96,9 @@ echo "power_uw = $&power_uw"
 set lsb_volts = "$&lsb"
 
 * Code steps with both slicers clocking
-tran 2p 70n
+* 10 ps steps: at tt the step, DNL and settling came out the same as with 2 ps, in 24 s
+* rather than 61 s
+tran 10p 70n
 let sample_count = 87
 let samples = vector(87)
 let sample_times = vector(87)

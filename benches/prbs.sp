@@ -18,9 +18,10 @@ set num_threads=1
 save outp_pos outn_pos outp_neg outn_neg
 * Steps of 20 ps, a fortieth of a bit: on the extracted core and mirrors at tt the eye came out
 * 247.12 mV against 246.97 mV with 10 ps steps, in 8.4 rather than 19 minutes
-* The record stops two PRBS7 periods after 0.2 us; judged from 0.5 us to 703.2 ns the eye was
-* 247.8 mV at tt, and from 0.2 us to 403.2 ns it is 247.4 mV
-tran 20p 403.2n 0 20p
+* The record holds one judged PRBS7 period from 0.2 us and the 8.5 UI that the latency search
+* needs after it; judged from 0.5 us to 703.2 ns the eye was 247.8 mV at tt, over two periods from
+* 0.2 us 247.4 mV, and over this one period 247.97 mV, for three quarters of the time
+tran 20p 308.8n 0 20p
 let vod_pos = v(outp_pos) - v(outn_pos)
 let vod_neg = v(outp_neg) - v(outn_neg)
 write prbs.raw vod_pos vod_neg

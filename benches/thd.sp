@@ -18,7 +18,9 @@ Xdut dsp dsn wp wn outp outn vdd 0 tap_dut
 .control
 set num_threads=1
 save outp outn xdut.x1.pp xdut.x1.pn xdut.x1.xcore.xa1 xdut.x1.xcore.xb1 xdut.x1.xcore.xa2 xdut.x1.xcore.xb2
-tran 5p 200n 0 5p
+* 20 ps steps, chosen by halving at tt on the extracted cells: 0.4446% at 20 ps, 0.4440% at 10 ps
+* and at the earlier 5 ps, for a sixth of the CPU time of 5 ps
+tran 20p 200n 0 20p
 let vod = v(outp) - v(outn)
 write thd.raw vod
 

@@ -69,7 +69,7 @@ answers it and the run of this project that covers it. A run named here is a ben
        operating point, and the baseline drifts over the record.
      - minor
      - The data starts at zero differential, the weights ramp from zero in the first 20 ns, and
-       the eye is judged from 0.2 us over two PRBS7 periods.
+       the eye is judged from 0.2 us over one PRBS7 period.
      - ``prbs`` at every corner.
    * - S1
      - With K = 10 the replica units are so small that their mismatch alone moves the two

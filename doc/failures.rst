@@ -319,7 +319,8 @@ falls the next section's master connects its 20 fF, still at the previous value,
 a kick of 12% of the step that the output follower takes about 270 ps to remove. A master
 follower twice as wide settled in 679 ps, a third more output follower current in 654 ps for
 0.35 mW more, and both in 655 ps, so neither was kept. The budget study was extended to 700 ps
-and keeps the 110 mV aim there at a section gain of 0.85, which the section meets with 0.898.
+and keeps the 110 mV aim there at a section gain of 0.85, which the section meets with 0.898
+at tt (0.847 at ss_hot, which stands in signoff/pending).
 
 Slicer kickback read on a moving node
 -------------------------------------

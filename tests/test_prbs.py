@@ -45,8 +45,8 @@ def test_sequence():
 
 
 def test_bench_bit_count():
-    assert prbs.BIT_COUNT == 562
-    assert prbs.FIRST_BIT + prbs.BIT_COUNT * prbs.BIT_TIME >= 0.45e-6
+    assert prbs.BIT_COUNT == 437
+    assert prbs.FIRST_BIT + prbs.BIT_COUNT * prbs.BIT_TIME >= 0.35e-6
 
 
 def test_committed_file_is_current(tmp_path):

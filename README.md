@@ -410,8 +410,10 @@ You need the `signoff` command, which is the project's sign-off tool, ngspice 45
 kit under `$PDK_ROOT`, and Python 3.11. Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. Today the run of `signoff/tap.toml` ends with `SIGNOFF OPEN`, because the data
 common-mode row is out of reach and stays in `signoff/pending`; the runs of `signoff/drawn.toml`
-and `signoff/assembly.toml` end with `SIGNOFF PASS`, and so does the run of `signoff/ffe.toml`, which
-signs off the parts of the equalizer built so far.
+and `signoff/assembly.toml` end with `SIGNOFF PASS`. The run of `signoff/ffe.toml` ends with
+`SIGNOFF OPEN`: the whole equalizer meets its eye and decision rows at tt and its common-mode
+loop's phase margin at every corner, and the rows that its first-cut blocks miss at the other
+corners stand in `signoff/pending` with their figures. Nothing that ends OPEN is signed off.
 
 Besides ngspice, the equalizer's logic needs Icarus Verilog 13 (`iverilog`, `vvp`; Debian's 12
 cannot read the testbench's vectors), Yosys, OpenROAD and the stock OpenROAD flow under
@@ -421,8 +423,9 @@ Run the main job, the whole tap on PRBS7 at the typical corner, which prints the
 
     make prbs
 
-Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, the tap's own beside
-the others because it takes longest, with its log printed at the end):
+Run the tests (pytest, then `signoff run` on each configuration in `signoff/`, the tap's and the
+equalizer's beside the others because they take longest, with their logs printed at the end and
+the time of each configuration):
 
     make check
 
@@ -476,7 +479,7 @@ accepts an ASCII file cut inside its last number.
 | weight_error_pct | zero-weight output over the +300 mV output at 300 MHz, signed by its in-phase part |
 | thd_pct | harmonics 2 to 9 over the fundamental, 16 cycles from 40 ns, Akima resampling onto a uniform grid |
 | inl_pct | largest deviation of the signed gain from its least-squares line, over the larger end value of the line |
-| eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.2 us, over two PRBS7 periods |
+| eye_mv | smaller vertical opening of the two weights, samples classed by the known PRBS7 bits (x^7 + x^6 + 1, seed all ones) after 0.2 us, over one PRBS7 period |
 | pm_deg | 180 deg plus the phase of the return ratio at unit magnitude, from a Tian probe between vcm and vrg |
 | settle_us | last time after the 1 us ramp at which a watched node leaves 1% of its final value |
 | full_scale_mv, dnl_lsb, inl_lsb | the weight DAC's v(wp) - v(wn): the smaller magnitude of its two ends, and its largest DNL and INL against the line through the ends, one LSB being the span over 62 |
@@ -484,7 +487,7 @@ accepts an ASCII file cut inside its last number.
 | settle_ns (dac_step) | the longest time from a code edge (the drivers' mid-swing) until v(wp) - v(wn) stays within half an LSB of its static value at the new code |
 | eye_mv (equalizer) | min over the judged bits sent as 1 minus max over those sent as 0 of the node's differential voltage at the rising edges of ck, the latency of the node against the sent bits taken where they correlate best (`measure/equalizer.py`) |
 | decision_errors | the logic's captured decisions, read half a UI after each edge, that differ from the sent bits, judged at exactly one edge after the node's sample |
-| settle_us (equalizer_startup) | time from the start of the 1 us supply ramp until the node's common mode stays within 5 mV of its mean over the last 2% of the 10 us record |
+| settle_us (equalizer_startup) | time from the start of the 1 us supply ramp until the node's common mode stays within 5 mV of its mean over the last 2% of the 6 us record |
 | pm_deg (sum_loop) | as the bias loop's, from a Tian probe between the loop amplifier's output vctl and the bleed gates vbl |
 
 The noise row is integrated by ngspice's `.noise` from 10 kHz to 1 GHz; the kit's rppd and rhigh
