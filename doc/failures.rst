@@ -350,3 +350,15 @@ decisions that the logic brought out matched the sent bits exactly, one edge lat
 logic captures them: d_cosim holds its outputs back by 1 ns unless its delay is set, so the
 captured decision of edge k+1 showed only after edge k+2. The model of the logic now has 100 ps
 of output delay, a stand-in for the routed flops' clock-to-output.
+
+CI over its time with the equalizer in it
+-----------------------------------------
+The first whole CI run with the equalizer bench took 50 minutes in a clean clone (990e042): the
+equalizer ran about 17 CPU minutes a corner, and with the tap's configuration beside it every
+job got about half a core. The time was found in the longest benches without a row changed: the
+whole equalizer's steps had been held to 1 to 5 ps by the breakpoints of its PWL data source and
+by XSPICE's trtol of 1 (a behavioural pwl() source and xtrtol 7 gave steps of about 12 ps), device
+bypass took a fifth more off, the tap's THD bench runs at 20 ps rather than 5 ps, the hold and
+level DAC benches at 10 ps, the equalizer's start-up over 6 us at 5 ns, and the tap's eye bench
+over one judged PRBS7 period; each change was checked at tt by halving the step or against the
+earlier figure, as its deck says.
