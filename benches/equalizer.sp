@@ -91,8 +91,8 @@ Rpre0 spre0 pre0 1k
 
 * reltol 1e-3 and KLU, where the project's other benches take 1e-4: the whole equalizer ran
 * without a step failure at tt, and 1e-4 took 1.5 times as long for the same circuit; bypass
-* skips the evaluation of a device whose terminals have not moved, which took a fifth off the
-* time of a 12 ns run
+* skips the evaluation of a device whose terminals have not moved, which took the whole run at
+* tt from 1004 to 783 CPU seconds with the same eye (147.46 mV), decisions and common mode
 .option method=gear reltol=1e-3 klu bypass=1
 .control
 set num_threads=1
