@@ -289,21 +289,58 @@ the codes' range, the node's common mode, the power and its CPU time.
 
 | Figure at tt | Value | Source and run |
 |---|---|---|
-| eye at the data slicer's sampling instant (equalizer_function_tt, >= 120 mV) | 147.5 mV | schematic blocks with the drawn taps and weight DACs extracted, `signoff sim signoff/ffe.toml equalizer --corner tt` on 7f3ad67 |
+| eye at the data slicer's sampling instant (equalizer_function_tt, >= 120 mV) | 147.5 mV | schematic blocks with the drawn taps and weight DACs extracted, `signoff run signoff/ffe.toml` in the clean-clone `.ci/run` on ac8ce81 |
 | decision errors over the judged PRBS7 period (equalizer_decisions, 0) | 0 | same run |
 | node common mode over the judged bits | 0.354 V | same run |
 | power, logic excluded (at most 20 mW) | 17.2 mW | same run |
 | start codes from the model: pre, post, dLev | -12, -23, 20 | model at tt inside the same run, 139.7 mV of modelled eye |
-| CPU time of the transistor run | 1004 s | same run |
+| CPU time of the transistor run | 768 s | same run |
 
 ![Whole equalizer at tt](doc/equalizer_eye.png)
 
-The plot above is from the same run (`python3 benches/equalizer_plot.py RUN_FOLDER
-doc/equalizer_eye.png`): the node over the judged bits folded on the rising edge of ck, with the
+The plot above is from the run of the same deck at tt on 7f3ad67 (`signoff sim signoff/ffe.toml
+equalizer --corner tt`, then `python3 benches/equalizer_plot.py RUN_FOLDER doc/equalizer_eye.png`),
+whose eye, decisions and node common mode equal those of the CI run above: the node over the judged bits folded on the rising edge of ck, with the
 samples at the edge, and the codes. Over the 157 bits that it runs the logic makes about five updates of 1/8 LSB, so the
 codes stay at their start values. The block benches, each with its next stage as its load, print
-the block rows of the plan; their figures at every corner are in the run of `.ci/run` named under
-Results of the equalizer blocks below.
+the block rows of the plan. Every figure below is from `signoff run signoff/ffe.toml` in the
+clean-clone `.ci/run` on ac8ce81: the new blocks are first-cut schematics, the taps and the weight
+DACs their C-only extractions, and the adapted eye is the model's. The figures that miss their
+limit stand in `signoff/pending` with their causes; only tt was designed for.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| hold_gain (V/V) | >= 0.85 | 0.901 | 0.847 | 0.875 | 0.921 | 0.909 |
+| hold_accuracy (%) | <= 2 | 0.86 | 1.51 | 0.79 | 0.71 | 1.14 |
+| hold_settling (ps) | <= 700 | 677 | 698 | 687 | 650 | 683 |
+| hold_master_overdrive (V) | >= 0.2 | 0.277 | 0.280 | 0.232 | 0.295 | 0.344 |
+| hold_slave_overdrive (V) | >= 0.2 | 0.424 | 0.321 | 0.308 | 0.539 | 0.548 |
+| clock_skew (ps) | <= 20 | 11.3 | 14.9 | 14.5 | 8.2 | 8.8 |
+| clock_rise, clock_fall (ps) | <= 60 | 43.0, 41.0 | 58.0, 56.4 | 56.2, 54.3 | 34.1, 32.8 | 36.1, 35.5 |
+| slicer_delay, 5 mV (ps) | 100 to 400 | 235 | 385 | 409 | 153 | 160 |
+| slicer_delay_full, 150 mV (ps) | 100 to 400 | 174 | 278 | 283 | 119 | 125 |
+| slicer_kickback (mV) | <= 1 | 0.47 | 1.36 | 1.17 | 0.27 | 0.31 |
+| slicer_reference (mV) | -2 to 2 | 1.92 | 1.27 | 1.30 | 0.82 | 0.64 |
+| level_dac_step (mV) | 3.6 to 4.4 | 3.99 | 4.17 | 4.07 | 3.81 | 4.66 |
+| level_dac_dnl (LSB) | <= 0.5 | 0.010 | 0.014 | 0.016 | 0.007 | 0.007 |
+| level_dac_settling (ns) | <= 25.6 | 8.0 | 9.6 | 9.6 | 6.4 | 11.2 |
+| node_common_mode_low, _high (V) | 0.30 to 0.40 | 0.353 to 0.357 | 0.354 to 0.361 | 0.354 to 0.358 | 0.352 to 0.356 | 0.354 to 0.361 |
+| node_capacitance (fF) | <= 200 | 265 | 269 | 276 | 258 | 267 |
+| node_bandwidth (MHz) | >= 1000 | 1362 | 1237 | 1415 | 1441 | 1258 |
+| side_share | 0.32 to 0.345 | 0.333 | 0.334 | 0.333 | 0.333 | 0.333 |
+| side_mirror_pole (MHz) | >= 1500 | 3157 | 2819 | 3552 | 3274 | 2913 |
+| equalizer_common_mode_stability (deg) | >= 60 | 83.0 | 85.4 | 81.2 | 83.0 | 84.5 |
+| equalizer_startup (us) | <= 5 | 1.03 | 1.04 | 1.03 | 1.02 | 1.05 |
+| equalizer_function (mV) | >= 100, >= 120 at tt | 147.5 | 92.1 | 116.2 | 177.2 | 172.8 |
+| equalizer_decisions | 0 | 0 | 0 | 0 | 0 | 0 |
+| node common mode in the equalizer (V) |  | 0.354 | 0.370 | 0.359 | 0.338 | 0.416 |
+| equalizer_power (mW) | <= 20 | 17.2 | 13.6 | 12.6 | 21.8 | 23.5 |
+| adapted_eye, model (mV) | >= 100 | 139.7 | 120.6 | 122.1 | 157.3 | 152.5 |
+
+The slicer's offset over 30 fixed-seed mismatch samples at tt is +17.7 / -16.0 mV (mean plus and
+minus 3 sigma) against 15 mV. The planted fault `hold_clock_phases_swapped` (the master's
+switches on ckb and their dummies on ck) is caught by hold_accuracy at every corner.
+
 
 `rtl/lms_logic.sv` is the logic in SystemVerilog. A two-flop reset release, a capture shift
 register on the bit clock with no logic between its flops, a Johnson divider on the falling edge
