@@ -66,22 +66,18 @@ prbs: bench-prbs
 test: deps
 	python3 -m pytest -q tests
 
-# Run the two longest configurations, the tap's and the equalizer's, beside the others, and print
-# their logs whole at the end; every configuration prints the time that it took. The equalizer's
-# holds the longest single runs (the whole equalizer at five corners, then its faults), so the
-# others run at a lower priority and take the cores that those leave
+# Run the two longest configurations, the equalizer's and the tap's, beside the others, and print
+# their logs whole at the end; every configuration prints the time that it took
 LONGEST := signoff/ffe.toml signoff/tap.toml
-FIRST := signoff/ffe.toml
 signoff: deps layout
 	@mkdir -p build/logs
 	@status=0; pids=""; \
 	for config in $(LONGEST); do \
-	  priority=10; [ "$$config" = "$(FIRST)" ] && priority=0; \
-	  ( start=$$(date +%s); nice -n $$priority signoff run $$config > build/logs/$$(basename $$config).log 2>&1; code=$$?; \
+	  ( start=$$(date +%s); signoff run $$config > build/logs/$$(basename $$config).log 2>&1; code=$$?; \
 	    echo "$$config took $$(( $$(date +%s) - start )) s" >> build/logs/$$(basename $$config).log; exit $$code ) & pids="$$pids $$!"; \
 	done; \
 	for config in $(filter-out $(LONGEST),$(CONFIGS)); do \
-	  start=$$(date +%s); nice -n 10 signoff run $$config || status=1; echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	  start=$$(date +%s); signoff run $$config || status=1; echo "$$config took $$(( $$(date +%s) - start )) s"; \
 	done; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(LONGEST); do cat build/logs/$$(basename $$config).log; done; \

@@ -26,17 +26,16 @@ X0 in0p in0n ck ckb iref0 out0p out0n vdd0 0 hold_section
 X1 out0p out0n ck ckb iref1 out1p out1n vdd 0 hold_section
 X2 out1p out1n ck ckb iref2 out2p out2n vdd 0 hold_section
 
-* One tap on every section at 0.6 V +/- 0.15 V of weight
+* One tap on sections 0 and 1 at 0.6 V +/- 0.15 V of weight; section 2 is there as section 1's
+* load, and its own output, which no row judges, drives no tap
 Vwp wps 0 0.75
 Vwn wns 0 0.45
 Rwp wps wp 1k
 Rwn wns wn 1k
 Itap0 vdd tiref0 20u
 Itap1 vdd tiref1 20u
-Itap2 vdd tiref2 20u
 XT0 out0p out0n wp wn tiref0 t0p t0n vdd 0 tap
 XT1 out1p out1n wp wn tiref1 t1p t1n vdd 0 tap
-XT2 out2p out2n wp wn tiref2 t2p t2n vdd 0 tap
 
 .control
 set num_threads=1

@@ -21,7 +21,10 @@ Cloadn outn 0 200f
 .control
 set num_threads=1
 save x1.vcm x1.nbias x1.xcore.g1 x1.xcore.g2 outp outn
-tran 2n 10u 0 2n uic
+* 6 us record, 1 us past the row's 5 us so that a settling up to 5 us is still judged against
+* the mean of the last 2%; 5 ns steps: 10 us at 2 ns gave 0.97972 us at tt on the extracted
+* cells and this 0.97960 us, in a quarter of the time
+tran 5n 6u 0 5n uic
 let vcm = v(x1.vcm) + 0
 let nbias = v(x1.nbias) + 0
 let g1 = v(x1.xcore.g1) + 0
