@@ -361,4 +361,7 @@ by XSPICE's trtol of 1 (a behavioural pwl() source and xtrtol 7 gave steps of ab
 bypass took a fifth more off, the tap's THD bench runs at 20 ps rather than 5 ps, the hold and
 level DAC benches at 10 ps, the equalizer's start-up over 6 us at 5 ns, and the tap's eye bench
 over one judged PRBS7 period; each change was checked at tt by halving the step or against the
-earlier figure, as its deck says.
+earlier figure, as its deck says. With them `.ci/run` took 30.3 minutes on ac8ce81 and, with the
+hold bench's third tap and the tap's start-up shortened too, 34.9 minutes on c0235ce, where the
+whole equalizer took 13 to 15 CPU minutes a corner: still over the 30 minutes, and open in
+signoff/pending.

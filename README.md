@@ -466,6 +466,10 @@ the time of each configuration):
 
     make check
 
+`.ci/run` passes in a clean clone of c0235ce and took 34.9 minutes on this 8-core machine, over
+the 30 minutes that it should keep; that stands in `signoff/pending`. The whole-equalizer bench
+takes 13 to 15 CPU minutes at each corner.
+
 Both commands first check that ngspice, signoff and the kit are there and install the packages of
 `requirements.txt` into the running `python3` (a virtual environment's, when one is active) if
 any is missing, so they work in a fresh clone.
