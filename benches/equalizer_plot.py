@@ -41,10 +41,7 @@ def main(argv=None):
         period = float(np.median(np.diff(edges)))
         edges = edges[edges + measure.SAMPLE_AFTER * period <= time[-1]]
         held = edges + measure.SAMPLE_AFTER * period
-        code = lambda prefix: measure.signed_codes(np.column_stack(
-            [measure.sample(time, np.real(raw.vector(f"{prefix}{bit}")), held) for bit in range(5, -1, -1)]), supply)
-        level = measure.unsigned_codes(np.column_stack(
-            [measure.sample(time, np.real(raw.vector(f"slev{bit}")), held) for bit in range(5, -1, -1)]), supply)
+        pre, post, level = measure.codes(raw, time, held, supply)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -63,8 +60,8 @@ def main(argv=None):
     eye.set_ylabel("summing node, differential (mV)")
     eye.set_title("node over the judged bits", fontsize=9)
     bits = np.arange(edges.size)
-    codes.step(bits, code("spre"), where="post", label="pre")
-    codes.step(bits, code("spost"), where="post", label="post")
+    codes.step(bits, pre, where="post", label="pre")
+    codes.step(bits, post, where="post", label="post")
     codes.step(bits, level, where="post", label="dLev")
     codes.axvline(RESET_BITS, color="grey", linewidth=0.6)
     codes.axvline(first, color="grey", linewidth=0.6)

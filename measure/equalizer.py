@@ -91,6 +91,13 @@ def window_mean(time, signal, start, stop):
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (stop - start))
 
 
+def codes(raw, time, instants, supply):
+    """The pre, post and dLev codes that the code pins hold at the given instants."""
+    read = lambda prefix: np.column_stack([sample(time, np.real(raw.vector(f"{prefix}{bit}")), instants)
+                                           for bit in range(CODE_BITS - 1, -1, -1)])
+    return signed_codes(read("spre"), supply), signed_codes(read("spost"), supply), unsigned_codes(read("slev"), supply)
+
+
 def figures(raw, bits, first_judged, judged_count, supply):
     """The bench's figures from its raw file.
 
@@ -114,10 +121,7 @@ def figures(raw, bits, first_judged, judged_count, supply):
     result = align(node, decisions, bits, judged)
 
     # Codes over the judged edges
-    read = lambda prefix: np.column_stack([sample(time, np.real(raw.vector(f"{prefix}{bit}")), held[judged])
-                                           for bit in range(CODE_BITS - 1, -1, -1)])
-    pre, post = signed_codes(read("spre"), supply), signed_codes(read("spost"), supply)
-    level = unsigned_codes(read("slev"), supply)
+    pre, post, level = codes(raw, time, held[judged], supply)
 
     # Common mode and supply power over the judged edges
     start, stop = edges[judged[0]], edges[judged[-1] + 1]
