@@ -239,7 +239,7 @@ circuit with the logic live in ngspice's d_cosim. `signoff/ffe.toml` signs it of
 
 | Cell | Ports | Contents |
 |---|---|---|
-| equalizer (top) | dinp dinn clk_in ck d e pre5..pre0 post5..post0 lev5..lev0, an iref for each block, op on vdd vss | wires the blocks below with three released taps and three weight DACs |
+| equalizer (top) | dinp dinn clk_in ck d e pre5..pre0 post5..post0 lev5..lev0, an iref for each block, op on vdd vss | wires the blocks below with three released taps and three weight DACs; dinp and dinn are DC-coupled to the first hold section's master PMOS switches and take the 0.82 V common mode that the benches drive, since at a lower common mode those switches lose their overdrive at the slow corners and the equalizer fails, near mid-supply outright |
 | hold_section | inp inn ck ckb iref outp outn vdd vss | master PMOS switch and 20 fF, NMOS follower with its body on its source and a cross-coupled gain restore, slave NMOS switch and 30 fF, PMOS follower with a gain restore; tracks while ckb is high, then while ck is high, so the output steps just after each rising edge of ck |
 | clock_buffer | clk_in ck ckb vdd vss | two inverters for ck, a pass gate and an inverter for ckb, and a cross-coupled pair that pulls their crossings together |
 | mirror_main | pp pn op on vdd vss | the released tap_mirror's split-gate PMOS 1:1 without its rppd pair |
